@@ -1,0 +1,123 @@
+"""THD, settling and start-up figures from transient waveforms."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+@dataclass
+class Thd:
+    thd_db: float
+    fundamental: float
+    harmonics_dbc: list
+    periods: int
+
+
+@dataclass
+class Settle:
+    worst: float
+    edge: str
+    rise: float
+    fall: float
+
+
+def _record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.broadcast_to(np.asarray(signal, dtype=float), time.shape) for signal in signals]
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError(f"record has {time.size} samples, at least 2 are needed")
+    if not all(np.all(np.isfinite(array)) for array in (time, *signals)):
+        raise MeasurementError("record contains a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase from sample to sample")
+    return time, *signals
+
+
+def _resample(time, signal, grid):
+    # Cubic Hermite through the samples: linear interpolation on uneven transient
+    # steps leaves a spurious spectrum well above the floor we want to resolve.
+    slope = np.gradient(signal, time)
+    index = np.clip(np.searchsorted(time, grid, side="right") - 1, 0, time.size - 2)
+    step = time[index + 1] - time[index]
+    s = (grid - time[index]) / step
+    return ((2 * s**3 - 3 * s**2 + 1) * signal[index]
+            + (s**3 - 2 * s**2 + s) * step * slope[index]
+            + (-2 * s**3 + 3 * s**2) * signal[index + 1]
+            + (s**3 - s**2) * step * slope[index + 1])
+
+
+def thd(time, signal, frequency, harmonics=9, start=None, points_per_period=256):
+    time, signal = _record(time, signal)
+    if not frequency > 0:
+        raise MeasurementError(f"frequency must be positive, got {frequency}")
+
+    # last whole periods in the window
+    begin = time[0] if start is None else max(float(start), time[0])
+    periods = math.floor((time[-1] - begin) * frequency + 1e-6)
+    if periods < 2:
+        raise MeasurementError(f"window holds {(time[-1] - begin) * frequency:.3g} periods, at least 2 are needed")
+    count = periods * points_per_period
+    grid = time[-1] - periods / frequency + np.arange(count) / (points_per_period * frequency)
+
+    # coherent bins, harmonic k sits in bin k * periods
+    spectrum = np.abs(np.fft.rfft(_resample(time, signal, grid))) * 2 / count
+    amplitudes = spectrum[periods * np.arange(1, harmonics + 1)]
+    fundamental = amplitudes[0]
+    if not fundamental > 1e-9 * np.sqrt(np.mean(signal**2)):
+        raise MeasurementError(f"no fundamental at {frequency:g} Hz")
+
+    with np.errstate(divide="ignore"):
+        dbc = 20 * np.log10(amplitudes[1:] / fundamental)
+        total = 20 * np.log10(np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental)
+    return Thd(float(total), float(fundamental), [float(value) for value in dbc], periods)
+
+
+def _last_entry(time, error, band):
+    """Time at which |error| last comes inside band, or None when the record ends outside."""
+    outside = np.abs(error) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return time[0]
+    i = np.flatnonzero(outside)[-1]
+    edge = band if error[i] > band else -band
+    return time[i] + (edge - error[i]) / (error[i + 1] - error[i]) * (time[i + 1] - time[i])
+
+
+def settle_time(time, signal, step_time, final, band, end=None):
+    time, signal = _record(time, signal)
+    if time[-1] < step_time:
+        raise MeasurementError(f"record ends at {time[-1]:g} s, before the step at {step_time:g} s")
+    keep = (time >= step_time) & (time < (np.inf if end is None else end))
+    if keep.sum() < 2:
+        raise MeasurementError(f"fewer than 2 samples after the step at {step_time:g} s")
+    entry = _last_entry(time[keep], signal[keep] - final, band)
+    if entry is None:
+        raise MeasurementError(f"signal does not settle within {final:g} +- {band:g} after the step at {step_time:g} s")
+    return max(0.0, entry - step_time)
+
+
+def worst_settle(time, signal, rise, fall, low, high, band):
+    # each edge is judged only up to the other edge, when that comes later
+    rising = settle_time(time, signal, rise, high, band, end=fall if fall > rise else None)
+    falling = settle_time(time, signal, fall, low, band, end=rise if rise > fall else None)
+    edge = "rise" if rising >= falling else "fall"
+    return Settle(max(rising, falling), edge, rising, falling)
+
+
+def startup_time(time, out, target, ramp_end, band, reference, reference_on):
+    time, out, target, reference = _record(time, out, target, reference)
+
+    # a dead current reference never passes
+    if not np.any(reference >= reference_on):
+        return None
+
+    entry = _last_entry(time, out - target, band)
+    if entry is None:
+        raise MeasurementError(f"output is still outside +-{band:g} of its target at the end of the record")
+    return max(0.0, entry - ramp_end)
