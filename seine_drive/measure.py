@@ -28,9 +28,19 @@ class Settle:
 
 def _record(time, *signals):
     time = np.asarray(time, dtype=float)
-    signals = [np.broadcast_to(np.asarray(signal, dtype=float), time.shape) for signal in signals]
-    if time.ndim != 1 or time.size < 2:
+    if time.ndim != 1:
+        raise MeasurementError(f"time must be a 1-D array, got shape {time.shape}")
+    if time.size < 2:
         raise MeasurementError(f"record has {time.size} samples, at least 2 are needed")
+
+    # A scalar stands for a constant trace. Any other shape must match time exactly,
+    # because broadcasting would stretch a short array over the record.
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    for signal in signals:
+        if signal.ndim and signal.shape != time.shape:
+            raise MeasurementError(f"signal has shape {signal.shape}, time has {time.shape}")
+    signals = [np.broadcast_to(signal, time.shape) for signal in signals]
+
     if not all(np.all(np.isfinite(array)) for array in (time, *signals)):
         raise MeasurementError("record contains a non-finite sample")
     if np.any(np.diff(time) <= 0):
@@ -53,7 +63,7 @@ def _resample(time, signal, grid):
 
 def thd(time, signal, frequency, harmonics=9, start=None, points_per_period=256):
     time, signal = _record(time, signal)
-    if not frequency > 0:
+    if not (math.isfinite(frequency) and frequency > 0):
         raise MeasurementError(f"frequency must be positive, got {frequency}")
 
     # last whole periods in the window
@@ -121,3 +131,26 @@ def startup_time(time, out, target, ramp_end, band, reference, reference_on):
     if entry is None:
         raise MeasurementError(f"output is still outside +-{band:g} of its target at the end of the record")
     return max(0.0, entry - ramp_end)
+
+
+def thd_floor(time, signal, fine_time, fine_signal, frequency, harmonics=9, start=None, points_per_period=256):
+    """Harmonics of the difference between two runs of one circuit at different step sizes, in dB
+    of the fundamental: what the simulation itself adds to a THD figure."""
+    time, signal = _record(time, signal)
+    fine_time, fine_signal = _record(fine_time, fine_signal)
+    end = min(time[-1], fine_time[-1])
+    begin = max(time[0], fine_time[0]) if start is None else max(float(start), time[0], fine_time[0])
+    periods = math.floor((end - begin) * frequency + 1e-6)
+    if periods < 2:
+        raise MeasurementError(f"the two runs share {(end - begin) * frequency:.3g} periods, at least 2 are needed")
+    count = periods * points_per_period
+    grid = end - periods / frequency + np.arange(count) / (points_per_period * frequency)
+
+    coarse = np.fft.rfft(_resample(time, signal, grid))
+    difference = np.fft.rfft(_resample(fine_time, fine_signal, grid)) - coarse
+    bins = periods * np.arange(2, harmonics + 1)
+    fundamental = abs(coarse[periods])
+    if not fundamental > 0:
+        raise MeasurementError(f"no fundamental at {frequency:g} Hz")
+    residue = np.sqrt(np.sum(np.abs(difference[bins]) ** 2))
+    return float(20 * np.log10(max(residue, 1e-300) / fundamental))

@@ -68,7 +68,7 @@ def trim(instrument, sign=+1, bits=5, start=16):
     if code < top:
         candidates.append((code + 1, measure(code + 1)))
     chosen, offset = min(candidates, key=lambda pair: abs(pair[1]))
-    at_limit = (code == 0 and sign * low >= 0) or (code == top and sign * low < 0)
+    at_limit = (code == 0 and sign * low > 0) or (code == top and sign * low < 0)
 
     instrument.write_code(chosen)
     return TrimResult(chosen, offset, untrimmed, at_limit, measurements)

@@ -1,0 +1,1 @@
+"""seine-drive measurements and production trim."""
