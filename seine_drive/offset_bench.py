@@ -37,6 +37,16 @@ vmid mid 0 1.5
 """
 
 
+def figures(result):
+    """The bench's figures. The untrimmed offset keeps its sign for the sigma; the trimmed one
+    is a magnitude, so a residual of -2 mV reads 2 mV and cannot pass a one-sided max."""
+    return {
+        "trim_code": result.code,
+        "offset_untrimmed_mv": result.untrimmed_mv,
+        "offset_trimmed_mv": abs(result.offset_mv),
+    }
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -65,10 +75,8 @@ def main():
 
     for code, value in result.measurements:
         print(f"code {code:2d}: {value:+.4f} mV")
-    print(f"trim_code = {result.code}")
-    print(f"offset_untrimmed_mv = {result.untrimmed_mv:.5g}")
-    # the trimmed figure is a magnitude, so a large negative residual cannot pass a max
-    print(f"offset_trimmed_mv = {abs(result.offset_mv):.5g}")
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.5g}")
     if result.at_limit:
         print("note: the search ended at the end of the trim range")
     return 0

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -48,6 +49,12 @@ def run(deck, corner, folder, seed=None, extra=()):
     spiceinit(folder)
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
+
+    # includes are relative to the deck, which now runs from another folder
+    def absolute(match):
+        return f"{match.group(1)}{(Path(deck).parent / match.group(2)).resolve()}"
+
+    body = re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", absolute, body)
     # Parameters given on the command line come last, so they win over the deck's defaults.
     params = "".join(f".param {item}\n" for item in extra)
     (folder / "deck.sp").write_text(f"{title}\n{header(corner, seed)}{body}\n{params}")
