@@ -35,6 +35,13 @@ let unit = (i_fold_a + i_fold_b) / 32
 let i_supply = -i(vsup) * 1e6
 let rail = v(xdut.vlo)
 let supply = v(vdd)
+let pin_current = vector(5)
+let pin_current[0] = abs(i(vt0))
+let pin_current[1] = abs(i(vt1))
+let pin_current[2] = abs(i(vt2))
+let pin_current[3] = abs(i(vt3))
+let pin_current[4] = abs(i(vt4))
+let i_pin_max = vecmax(pin_current) * 1e9
 
 * every code, pins set one by one
 let code_diff = vector(32)
@@ -53,52 +60,60 @@ while index < 32
   op
   set last = $curplot
 
-  * gate-source and gate-drain of the reference, units, switches, cascodes, pin stage and rail
+  * gate-source and gate-drain of every device, either end taken for the pass devices
   let top = v(vdd)
   let low = v(xdut.vlo)
-  let vgs_here = abs(top - v(ib_trim))
-  let vgd_here = abs(v(ib_trim) - v(xdut.csf))
+  let bias = v(ib_trim)
+  let cascode = v(xdut.nref)
+  let source_side = vector(9)
+  let source_side[0] = abs(bias - top)
+  let source_side[1] = abs(top - v(xdut.rmid))
+  let source_side[2] = abs(v(xdut.rmid) - low)
+  let source_side[3] = abs(cascode)
+  let source_side[4] = abs(low - v(xdut.csf))
+  let source_side[5] = abs(cascode - v(xdut.sa))
+  let source_side[6] = abs(cascode - v(xdut.sb))
+  let source_side[7] = 0
+  let source_side[8] = 0
+  let drain_side = vector(9)
+  let drain_side[0] = abs(bias - v(xdut.csf))
+  let drain_side[1] = abs(bias - cascode)
+  let drain_side[2] = abs(cascode - low)
+  let drain_side[3] = abs(low - v(xdut.sb))
+  let drain_side[4] = abs(cascode - v(fold_a))
+  let drain_side[5] = abs(cascode - v(fold_b))
+  let drain_side[6] = 0
+  let drain_side[7] = 0
+  let drain_side[8] = 0
+  let vgs_here = vecmax(source_side)
+  let vgd_here = vecmax(drain_side)
   foreach bit 0 1 2 3 4
     let gate_a = v(xdut.ga$bit)
     let gate_b = v(xdut.gb$bit)
     let shifted = v(xdut.t$bit)
     let common = v(xdut.cs$bit)
     let pin = v(trim$bit)
-    let source_side = vector(7)
     let source_side[0] = abs(gate_a - common)
     let source_side[1] = abs(gate_b - common)
-    let source_side[2] = abs(low - shifted)
-    let source_side[3] = abs(gate_a - low)
-    let source_side[4] = abs(shifted - top)
-    let source_side[5] = abs(shifted - low)
-    let source_side[6] = abs(gate_a - top)
-    let drain_side = vector(6)
+    let source_side[2] = abs(low - pin)
+    let source_side[3] = abs(low - shifted)
+    let source_side[4] = abs(gate_a - low)
+    let source_side[5] = abs(shifted - top)
+    let source_side[6] = abs(shifted - low)
+    let source_side[7] = abs(gate_a - top)
+    let source_side[8] = 0
     let drain_side[0] = abs(gate_a - v(xdut.sa))
     let drain_side[1] = abs(gate_b - v(xdut.sb))
     let drain_side[2] = abs(low - pin)
     let drain_side[3] = abs(gate_a - shifted)
     let drain_side[4] = abs(shifted - gate_a)
     let drain_side[5] = abs(gate_a - gate_b)
+    let drain_side[6] = abs(bias - common)
     let worst = vecmax(source_side)
     let vgs_here = vgs_here + (worst - vgs_here) * (worst gt vgs_here)
     let worst = vecmax(drain_side)
     let vgd_here = vgd_here + (worst - vgd_here) * (worst gt vgd_here)
   end
-  let shared_gate = vector(5)
-  let shared_gate[0] = abs(top - v(xdut.rmid))
-  let shared_gate[1] = abs(v(xdut.rmid) - low)
-  let shared_gate[2] = abs(v(xdut.nref))
-  let shared_gate[3] = abs(v(xdut.sa) - v(xdut.nref))
-  let shared_gate[4] = abs(v(xdut.sb) - v(xdut.nref))
-  let worst = vecmax(shared_gate)
-  let vgs_here = vgs_here + (worst - vgs_here) * (worst gt vgs_here)
-  let shared_drain = vector(4)
-  let shared_drain[0] = abs(v(xdut.nref) - low)
-  let shared_drain[1] = abs(v(xdut.nref) - v(fold_a))
-  let shared_drain[2] = abs(v(xdut.nref) - v(fold_b))
-  let shared_drain[3] = abs(low - v(xdut.sb))
-  let worst = vecmax(shared_drain)
-  let vgd_here = vgd_here + (worst - vgd_here) * (worst gt vgd_here)
   let diff_here = (i(vma) - i(vmb)) * 1e9
 
   setplot $home
@@ -122,7 +137,7 @@ let dnl_15_16 = step_15_16 / step_mean - 1
 let vgs_max = vecmax(code_vgs)
 let vgd_max = vecmax(code_vgd)
 
-print code i_fold_a i_fold_b diff unit i_supply rail vgs_max vgd_max
+print code i_fold_a i_fold_b diff unit i_supply i_pin_max rail vgs_max vgd_max
 print code_diff step
 print step_mean step_min step_max step_15_16 dnl_15_16
 .endc

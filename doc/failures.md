@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry is a failure met while building seine-drive, with its cause and the fix.
+
+## Loop probe gave the wrong loop gain
+
+The first Tian probe, checked on a test loop with a known answer, read 79.2 dB where
+47.3 dB was expected.
+
+Cause: the current return ratio had the wrong sign. With the probe source from FB to
+INN and the test current into INN, the current returned by the loop is i(vprobe) and the
+current into the amplifier is 1 + i(vprobe), so T_i = -i / (1 + i).
+
+Fix: `benches/loop.sp` uses that sign in the combination (T_v T_i - 1) / (T_v + T_i + 2).
+A second test loop (a gain of 1000 behind 10 kOhm into 2 kOhm parallel 1 pF, so T = 166.7
+at low frequency) then read 166.67 and the expected phase.
+
+## Nulling fit read Rz gm2 as negative
+
+The first nulling fit modelled the output current as gm2 times the PMOS gate voltage and
+solved for gm2, G and C scaled by Rz. It returned -0.05 to -0.12.
+
+Cause: two things. The NMOS output gate does not follow the PMOS gate (at 1 MHz it moves
+twice as much, because the Cc current flows through the floating class-AB pair), and the
+output devices' gds (about 40 uS on the NMOS) is a third of the load, so it cannot be
+left out. Also, KCL at OUT fixes the admittances only up to a common scale, so no fit
+from voltages alone can return gm in siemens.
+
+Fix: the fit uses both gates, solves for gmp/Cc, gmn/Cc, G/Cc and C/Cc, and multiplies
+their sum by the Rz Cc that the branch voltages give exactly. At tt it reads 1.37 to 2.10
+over the swing, against 293 Ohm and about 4 mS from the device probes.
+
+## Start-up bench took its nominal at 0 V supply
+
+The nominal reference level came out as 2e-16 V, so every start-up run errored out.
+
+Cause: the operating point of a PWL source is its value at t = 0, which is 0 V for the
+supply ramp.
+
+Fix: the supply has a dc value of `{vdd}` beside its PWL, so the operating point runs at
+the full supply and the transient (uic) still starts from 0 V.
+
+## Offset bench failed 13 of 30 samples
+
+The shared-library instrument stopped on "Warning: singular matrix" in the divider.
+
+Cause: ngspice prints that warning on the way into gmin stepping, which then converges.
+It is not a failed operating point.
+
+Fix: the instrument fails on errors, time-step failures, aborted runs and iteration
+limits only. All 30 samples then trim, to 0.35 mV at worst.
+
+## Output-stage block bench drifted to the rail
+
+The gate-driven output stage bench first showed HD2 of -33 dBc and an output that
+reached 3.26 V.
+
+Cause: Cc integrates the drive current. A sine that starts at zero integrates to
+1 - cos, a whole amplitude above the centre. Moving the start to a cosine then put its
+first value into the operating point, and the DC servo held that as an offset.
+
+Fix: the drive starts as a cosine, and a one-nanosecond pulse takes its first value out
+of the operating point. The bench then gives HD2 of -57 dBc at tt and -54 dBc at ss_cold.
