@@ -1,4 +1,5 @@
 * seine_trim: 5-bit offset trim DAC, binary PMOS units steered between FOLD_A and FOLD_B
+* Typed out by tools/make_trim_netlist.py. Edit the script, not this file.
 
 .subckt seine_trim VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_TRIM FOLD_A FOLD_B
 

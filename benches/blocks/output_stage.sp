@@ -22,11 +22,12 @@ isig fold_b 0 dc 0 ac 1 sin(0 1u 100k 0 0 90)
 icancel 0 fold_b pwl(0 1u 1n 0)
 
 * DC servo onto FOLD_A. Its filter (10^6 s) is open in the operating point, which centres OUT
-* at 1.5 V, and holds its value through the 60 us transient.
+* at 1.5 V, and holds its value through the 60 us transient. The current is bounded at 5 uA,
+* because an unbounded servo also solves with OUT stuck at a rail and FOLD_A above VDD.
 eerror error 0 out mid 1000
 rservo error hold 1meg
 cservo hold 0 1
-gservo fold_a 0 hold 0 1u
+bservo fold_a 0 i = 5u * tanh(v(hold))
 
 * rated load
 rload out mid 10k

@@ -61,3 +61,14 @@ first value into the operating point, and the DC servo held that as an offset.
 
 Fix: the drive starts as a cosine, and a one-nanosecond pulse takes its first value out
 of the operating point. The bench then gives HD2 of -57 dBc at tt and -54 dBc at ss_cold.
+
+## Output-stage block bench stuck at ss_hot
+
+At ss_hot the same bench gave a peak of 1e-11 V. Its operating point had OUT at 3 mV,
+FOLD_A at 4.9 V and the servo sourcing 1.5 mA.
+
+Cause: an unbounded servo with a gain of 1 mS per volt of output error also solves with
+the stage driven past its range, and Newton found that solution first.
+
+Fix: the servo current is bounded at 5 uA with a tanh. All four corners then centre OUT
+within a few microvolts of 1.5 V.
