@@ -44,7 +44,8 @@ or run that covers the finding today; where that part is not built yet, the item
      - After the binary search the procedure measures both codes that bracket zero and
        keeps the smaller.
      - ``tests/test_trim.py`` (0.9-step crossing, 0.62 mV residual, non-monotonic 15 to
-       16 step, offset outside the span), ``offset`` bench
+       16 step, offset outside the span), ``offset`` bench, planted fault
+       ``wrong_bracket`` (keeps the larger bracket, fails ``offset_trimmed``)
    * - R4
      - Overdrive follows 1/(mu R) and is 2.7 times larger at ss_hot than at ss_cold, so an
        output PMOS sized at ss_cold goes into triode at 2.5 V out on 3.0 V.

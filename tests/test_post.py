@@ -104,3 +104,26 @@ def test_trimmed_offset_is_a_magnitude():
     printed = figures(result)
     assert printed["offset_trimmed_mv"] == 2.0
     assert printed["offset_untrimmed_mv"] == -9.5
+
+
+def write_levels(folder, resistors):
+    frequency = np.logspace(4, 6.5, 26)
+    for step, rz in enumerate(resistors, start=1):
+        columns = []
+        for voltage in stage(frequency, rz=rz):
+            columns += [frequency, voltage.real, frequency, voltage.imag]
+        np.savetxt(folder / f"nulling_{step}", np.stack(columns, axis=1))
+
+
+@pytest.mark.parametrize("resistors, level", [((200, 300, 400, 500, 600), "05"), ((600, 500, 400, 300, 200), "25")])
+def test_nulling_takes_the_smallest_level(tmp_path, resistors, level):
+    write_levels(tmp_path, resistors)
+    figures = post.nulling(tmp_path)
+    assert figures["rz_gm2_min"] == pytest.approx(200 * 4.5e-3, rel=1e-4)
+    assert figures[f"rz_gm2_{level}"] == figures["rz_gm2_min"]
+
+
+def test_nulling_needs_every_level(tmp_path):
+    write_levels(tmp_path, (400, 400, 400, 400))
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
