@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/seine_drive.toml
 BENCHES := function loop thd settle iq nulling startup trim offset psrr
-BLOCKS := bias trim_dac output_stage overdrive
+BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
 .PHONY: typical test signoff blocks clean
@@ -25,6 +25,7 @@ blocks:
 	  echo "== $$block $$corner"; \
 	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner $$corner || exit 1; \
 	  if [ $$block = output_stage ]; then SIGNOFF_DIR=build/blocks/output_stage/$$corner $(PYTHON) -m seine_drive.post output_stage || exit 1; fi; \
+	  if [ $$block = stress ]; then $(PYTHON) -m seine_drive.stress build/blocks/stress/$$corner || exit 1; fi; \
 	done; done
 
 clean:

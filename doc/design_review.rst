@@ -78,7 +78,8 @@ or run that covers the finding today; where that part is not built yet, the item
      - moderate
      - The switch gates swing between VDD and a local rail below it, and series devices
        at the pins keep the whole supply off every gate.
-     - ``benches/blocks/trim_dac.sp`` (``vgs_max`` at ff_hot)
+     - ``benches/blocks/trim_dac.sp`` (``vgs_max`` at ff_hot), ``benches/blocks/stress.sp``
+       with ``seine_drive.stress`` (every device, static points), ``tests/test_stress.py``
    * - R9
      - On the 200 us ramp the output settles before the ramp ends and the figure reads
        about -25 us. Taking the last sample as the final value lets a dead reference pass.

@@ -1,0 +1,50 @@
+* stress: terminal voltages of every device at three output levels and three codes
+.include ../../netlist/seine_bias.spice
+.include ../../netlist/seine_input.spice
+.include ../../netlist/seine_core.spice
+.include ../../netlist/seine_trim.spice
+.include ../../netlist/seine_divider.spice
+.include ../../netlist/seine_drive.spice
+
+vsup vdd 0 {vdd}
+vsrc src 0 0.75
+rsrc src inp 1k
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xdut vdd 0 inp out t4 t3 t2 t1 t0 seine_drive
+rload out mid 10k
+cload out mid 20p
+vmid mid 0 1.5
+
+.option method=gear reltol=1e-4
+.control
+set filetype=ascii
+op
+let high = v(vdd)
+foreach step 1 2 3
+  let level = 0.25 + 0.5 * ($step - 1)
+  alter vsrc dc=$&level
+
+  * code 0, then 16, then 31
+  alter vt4 dc=0
+  alter vt3 dc=0
+  alter vt2 dc=0
+  alter vt1 dc=0
+  alter vt0 dc=0
+  op
+  write stress_code00_$step
+  alter vt4 dc=$&high
+  op
+  write stress_code16_$step
+  alter vt3 dc=$&high
+  alter vt2 dc=$&high
+  alter vt1 dc=$&high
+  alter vt0 dc=$&high
+  op
+  write stress_code31_$step
+end
+.endc
+.end

@@ -123,7 +123,19 @@ devices, so no gate sees the whole supply. The largest gate-source voltage is 2.
 passes into the VDD-to-rail domain through a PMOS, a high pin must come within that
 device's threshold of VDD, which static CMOS levels from the same supply meet.
 
-The gate voltages of the other blocks have not been swept at ff_hot yet. The start-up
+`benches/blocks/stress.sp` takes the terminal voltages of all 125 MOS devices of the
+buffer from operating points at 0.5, 1.5 and 2.5 V output and codes 0, 16 and 31
+(`python3 -m seine_drive.stress`, run B). No device sees more than 3.3 V from gate to
+source or drain at any corner:
+
+| Corner | Largest gate-source | Largest gate-drain | Largest drain-source |
+|---|---|---|---|
+| tt | 1.87 V (trim inverter) | 2.47 V (trim switch) | 2.82 V (output PMOS) |
+| ss_cold | 2.09 V (trim inverter) | 2.09 V (trim keeper) | 2.52 V (output PMOS) |
+| ff_hot | 1.95 V (trim pin device) | 2.82 V (trim switch) | 3.13 V (output PMOS) |
+| ss_hot | 1.94 V (trim keeper) | 2.11 V (trim switch) | 2.53 V (output PMOS) |
+
+These are static points. Supply ramps and code changes were not swept. The start-up
 capacitor in the reference and the trim rail capacitor have the whole supply across them.
 
 ## Use
@@ -144,8 +156,8 @@ make test
 
 `make signoff` runs the whole sign-off at every corner, and `make blocks` the block
 benches. `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. In CI it took 3 minutes of
-wall time on 8 cores.
+configuration in `signoff/`, and prints `signoff/pending`. On a clean clone it took 84 s
+of wall time on 8 cores, with the planted fault included.
 
 ## Sign-off
 
