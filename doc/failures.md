@@ -78,8 +78,9 @@ within a few microvolts of 1.5 V.
 The first sign-off run gave Rz gm2 of 1.26 at ss_hot, against the 1.5 that the budget
 asks so that the zero stays in the left half plane with the rppd spread and mismatch.
 
-Cause: Rz was one square of rppd (w=2u l=2u), about 293 Ohm at tt with its contacts,
-sized from a hand estimate of gm2 that left out the NMOS half's share at the swing ends.
+Cause: Rz was one square of rppd (w=2u l=2u), about 293 Ohm at tt with its contacts.
+The output-stage gm is smallest at 0.5 V output, and there one square gives only 1.26
+at ss_hot, where the fast rppd is lowest.
 
 Fix: Rz is now w=2u l=2.4u. The nulling bench gives 1.59 at tt and 1.44 at ss_hot, and
 the phase margin moved by less than 0.3 degrees.
