@@ -70,5 +70,8 @@ def trim(instrument, sign=+1, bits=5, start=16):
     chosen, offset = min(candidates, key=lambda pair: abs(pair[1]))
     at_limit = (code == 0 and sign * low > 0) or (code == top and sign * low < 0)
 
-    instrument.write_code(chosen)
+    try:
+        instrument.write_code(chosen)
+    except Exception as error:
+        fail(f"writing the final code {chosen} failed: {error}", error)
     return TrimResult(chosen, offset, untrimmed, at_limit, measurements)

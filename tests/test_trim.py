@@ -109,3 +109,15 @@ def test_failed_measurement(fault, broken, last_good):
     with pytest.raises(TrimError, match=f"code {broken}"):
         trim(bench)
     assert bench.pins == last_good
+
+
+def test_failed_final_write_is_a_trim_error():
+    class Stuck(Bench):
+        def write_code(self, code):
+            if len(self.writes) >= 7:
+                raise OSError("pin driver stuck")
+            super().write_code(code)
+
+    bench = Stuck(linear(20.4))
+    with pytest.raises(TrimError, match="final code"):
+        trim(bench)
