@@ -35,8 +35,8 @@ or run that covers the finding today; where that part is not built yet, the item
      - The ``nulling`` bench reads only the two output gates, the Rz-Cc node and OUT.
        Rz Cc comes from the branch voltages, and the output-stage gm relative to Cc from
        a fit of KCL at OUT, so no device or instance name is used.
-     - ``nulling`` bench, ``tests/test_post.py``; the extracted run waits for the
-       drawing (pending ``seine_core_layout``)
+     - ``nulling`` bench, ``tests/test_post.py``, planted fault ``short_nulling_resistor``;
+       the extracted run waits for the drawing (pending ``seine_core_layout``)
    * - R3
      - A search that reads only the sign stops on either side of zero. With a 0.66 mV step
        about 10 % of samples end above 0.6 mV and a 30-sample run fails 95 % of the time.
@@ -96,7 +96,8 @@ or run that covers the finding today; where that part is not built yet, the item
      - moderate
      - CI booked at 11 minutes for faults. The second circuit fault is aimed at the short
        ``nulling`` bench.
-     - pending ``fault_circuit_model``, ``fault_circuit_nulling``, ``fault_layout``
+     - planted fault ``short_nulling_resistor`` (fails ``rz_above_inverse_gm2``); pending
+       ``fault_circuit_model`` and ``fault_layout``
    * - S1
      - Offset and THD error are signed, and their rows have only a max. A sample that the
        trim leaves at -2 mV prints -2 and passes a 0.6 mV max. A model at -80 dB against
