@@ -45,13 +45,13 @@ benches at the same four corners outside sign-off.
 | Row | Limit | Result | Where | Source | Run |
 |---|---|---|---|---|---|
 | Open-loop DC gain at 0.5, 1.5, 2.5 V out | 66 dB min | 78.6 dB | ff_hot, 0.5 V | schematic | A |
-| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 87.8 deg | ff_hot, 2.5 V | schematic | A |
+| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 87.9 deg | ff_hot, 2.5 V | schematic | A |
 | THD at 100 kHz, 2 Vpp | -60 dB max | -83.9 dB | ss_cold | schematic | A |
-| Settling of a 1 V step to 0.1 % | 1000 ns max | 419 ns | ss_cold | schematic | A |
+| Settling of a 1 V step to 0.1 % | 1000 ns max | 420 ns | ss_cold | schematic | A |
 | Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | tt | schematic | A |
 | Offset sigma before trim | reported | 1.80 mV | tt | schematic | A |
 | Quiescent current, divider included | 0.6 mA max | 0.456 mA | tt | schematic | A |
-| Rz times the smallest output-stage gm | 1.0 min | 1.26 | ss_hot | schematic | A |
+| Rz times the smallest output-stage gm | 1.0 min | 1.39 | ss_cold | schematic | A |
 | Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | tt | schematic | A |
 | Tracking error over the input sweep | 20 mV max | 2.25 mV | ss_cold | schematic | A |
 | Start-up after 2 us and 200 us ramps | 10 us max | 5.46 us | ss_cold, 2 us | schematic | A |
@@ -63,7 +63,7 @@ benches at the same four corners outside sign-off.
 
 The THD bench also prints its numerical floor, the harmonics of the difference between
 the run and a second run at half the step and a tenth of the tolerance. In run A the floor
-is -157.7 dB at tt, 71 dB below the figure.
+lies 70.7 to 74.7 dB below the figure at the four corners (-157.8 dB at tt).
 
 ### Output stage (block benches, run B)
 
@@ -95,7 +95,7 @@ ss_hot with the larger overdrive.
 ### Operating point
 
 Supply current of each block at tt, 3.3 V and 1.5 V output (`benches/blocks/budget.sp`,
-run B at tt only):
+run B):
 
 | Block | Current | Budget |
 |---|---|---|
@@ -106,7 +106,9 @@ run B at tt only):
 | seine_trim (reference, units, local rail) | 4.1 uA | under 5 uA |
 | total, divider included | 456 uA | about 520 uA |
 
-The divider takes 37.5 uA of the output pair's current at mid-scale. The reference gives
+The divider takes 37.5 uA of the output pair's current at mid-scale. The same bench gives
+a total of 0.344 mA at ss_cold and 0.644 mA at ff_hot and ss_hot, where the reference
+current is highest. The specification holds the quiescent current at tt only. The reference gives
 10.0 uA on each of IB_INPUT, IB_CORE_P and IB_CORE_N and 2.0 uA on IB_TRIM at tt. Its
 level v(ref_res) is 199 mV at tt, 163 mV at ss_cold, 261 mV at ff_hot and 280 mV at
 ss_hot (`benches/blocks/bias.sp`, run B).
