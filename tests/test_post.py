@@ -127,3 +127,39 @@ def test_nulling_needs_every_level(tmp_path):
     write_levels(tmp_path, (400, 400, 400, 400))
     with pytest.raises(measure.MeasurementError):
         post.nulling(tmp_path)
+
+
+def write_pairs(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.stack(columns, axis=1))
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(40e-9, 60e-9), (60e-9, 40e-9)])
+def test_settle_bench_edges(tmp_path, rise_tau, fall_tau):
+    time = np.linspace(0, 15e-6, 30001)
+    out = np.full_like(time, 1.002)
+    up = (time >= 5e-6) & (time < 10e-6)
+    down = time >= 10e-6
+    out[up] = 2.002 - np.exp(-(time[up] - 5e-6) / rise_tau)
+    out[down] = 1.002 + np.exp(-(time[down] - 10e-6) / fall_tau)
+    write_pairs(tmp_path / "settle.dat", time, out)
+
+    figures = post.settle(tmp_path)
+    assert figures["settle_rise_ns"] == pytest.approx(rise_tau * np.log(1000) * 1e9, abs=1)
+    assert figures["settle_fall_ns"] == pytest.approx(fall_tau * np.log(1000) * 1e9, abs=1)
+    assert figures["settle_ns"] == pytest.approx(60e-9 * np.log(1000) * 1e9, abs=1)
+
+
+def test_thd_bench_figure_and_floor(tmp_path):
+    wave = lambda t: 1.5 + np.sin(2 * np.pi * 1e5 * t) + 1e-4 * np.sin(4 * np.pi * 1e5 * t)
+    time = np.linspace(0, 60e-6, 12001)
+    fine_time = np.linspace(0, 60e-6, 24001)
+    write_pairs(tmp_path / "thd.dat", time, wave(time))
+    write_pairs(tmp_path / "thd_fine.dat", fine_time, wave(fine_time) + 1e-7 * np.sin(6 * np.pi * 1e5 * fine_time))
+
+    figures = post.thd(tmp_path)
+    assert figures["thd_db"] == pytest.approx(-80, abs=0.05)
+    assert figures["thd_floor_db"] == pytest.approx(-140, abs=0.5)
+    assert figures["thd_margin_db"] == pytest.approx(60, abs=0.5)
