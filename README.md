@@ -158,7 +158,7 @@ make test
 
 `make signoff` runs the whole sign-off at every corner, and `make blocks` the block
 benches. `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. On a clean clone it took 84 s
+configuration in `signoff/`, and prints `signoff/pending`. On a clean clone it took 108 s
 of wall time on 8 cores, with the planted fault included.
 
 ## Sign-off
