@@ -138,6 +138,8 @@ def thd_floor(time, signal, fine_time, fine_signal, frequency, harmonics=9, star
     of the fundamental: what the simulation itself adds to a THD figure."""
     time, signal = _record(time, signal)
     fine_time, fine_signal = _record(fine_time, fine_signal)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"frequency must be positive, got {frequency}")
     end = min(time[-1], fine_time[-1])
     begin = max(time[0], fine_time[0]) if start is None else max(float(start), time[0], fine_time[0])
     periods = math.floor((end - begin) * frequency + 1e-6)

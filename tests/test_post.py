@@ -163,3 +163,10 @@ def test_thd_bench_figure_and_floor(tmp_path):
     assert figures["thd_db"] == pytest.approx(-80, abs=0.05)
     assert figures["thd_floor_db"] == pytest.approx(-140, abs=0.5)
     assert figures["thd_margin_db"] == pytest.approx(60, abs=0.5)
+
+
+@pytest.mark.parametrize("frequency", [0.0, float("nan"), -1e5])
+def test_thd_floor_rejects_a_bad_frequency(frequency):
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_floor(time, np.sin(time), time, np.sin(time), frequency)
