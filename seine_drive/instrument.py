@@ -106,10 +106,9 @@ class BufferTester:
 
 def osdi_commands(kit_root):
     folder = Path(kit_root, "ihp-sg13g2/libs.tech/ngspice/osdi")
-    files = [folder / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise SpiceError(f"kit models missing: {', '.join(missing)}")
+    files = sorted(folder.glob("*.osdi"))
+    if not files:
+        raise SpiceError(f"no compiled kit models in {folder}")
     return [f"osdi '{path}'" for path in files]
 
 

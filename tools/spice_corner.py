@@ -7,23 +7,25 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Same corners as the specification's table
-CORNERS = {
-    "tt": dict(process="tt", vdd=3.3, temp=27, res="typ", cap="typ"),
-    "ss_cold": dict(process="ss", vdd=3.0, temp=-40, res="wcs", cap="wcs"),
-    "ff_hot": dict(process="ff", vdd=3.6, temp=105, res="bcs", cap="bcs"),
-    "ss_hot": dict(process="ss", vdd=3.0, temp=105, res="bcs", cap="bcs"),
-}
+
+def corners():
+    """The corners of the locked limits, so this runner and sign-off cannot drift apart."""
+    with open(ROOT / "signoff/seine_drive.limits.toml", "rb") as file:
+        table = tomllib.load(file)
+    return {entry["name"]: dict(process=entry["process"], vdd=entry["vdd"], temp=entry["temp"],
+                                res=entry.get("res", "typ"), cap=entry.get("cap", "typ"))
+            for entry in table["corner"]}
 
 
 def header(corner, seed=None):
     """Model, temperature and supply lines for one corner; a seed selects the mismatch sections."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-    settings = CORNERS[corner]
+    settings = corners()[corner]
     end = "_mismatch" if seed else ""
     lines = [
         f".lib {kit}/cornerMOShv.lib mos_{settings['process']}{end}",
@@ -67,7 +69,7 @@ def run(deck, corner, folder, seed=None, extra=()):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--dir", default=None, help="run folder (default: build/blocks/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
