@@ -16,10 +16,13 @@ xmsu   ref_gate_p kick ref_gate_n VSS sg13_hv_nmos w=1u l=1u ng=1     $ small, i
 xmsd   kick ref_gate_n VSS VSS sg13_hv_nmos w=0.9u l=9.4u ng=1        $ one finger of xmn1, 1 uA to pull kick low
 xmsk   kick ref_gate_p ref_gate_p VDD sg13_hv_pmos w=2u l=0.5u ng=1   $ leaker, out-leaks xmsd while both are off
 xcsu   VDD kick cap_cmim w=8u l=8u                                    $ about 100 fF, kick follows a 2 us ramp
+xmpu1  pull pull VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1               $ weak pull-up, tens of nA, that xmsd overpowers
+xmpu2  kick kick pull VDD sg13_hv_pmos w=0.3u l=40u ng=1              $ same as xmpu1, two diodes keep kick low once running
 
-* The leaker has its gate on its own source, so once the core runs the start-up
-* draws only leakage. Its source is on ref_gate_p rather than VDD to keep the
-* full supply off its drain.
+* A reference held in its zero-current state with the supply already up restarts
+* through xmpu1 and xmpu2, which lift kick by DC. Once the core runs, xmsd pulls
+* kick back to a few tens of mV and xmsu is off. The leaker has its gate on its own
+* source and keeps the full supply off its drain.
 
 * sinks, 10 uA and 2 uA
 xmoi   IB_INPUT  ref_gate_n VSS VSS sg13_hv_nmos w=9u l=9.4u ng=10    $ ten fingers of xmn1

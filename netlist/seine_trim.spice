@@ -12,7 +12,7 @@ xmrd   nref nref    VSS  VSS sg13_hv_nmos w=1u l=10u ng=1    $ long channel, nre
 xmrs   vlo  nref    VSS  VSS sg13_hv_nmos w=3u l=10u ng=3    $ three fingers of xmrd, 300 nA through the diodes
 xmrp1  rmid rmid    VDD  VDD sg13_hv_pmos w=2u l=2u ng=1     $ low density, the pair sets vlo 1.5 to 2.2 V below VDD
 xmrp2  vlo  vlo     rmid VDD sg13_hv_pmos w=2u l=2u ng=1     $ same as xmrp1
-xcrail vlo  VDD cap_cmim w=20u l=20u                         $ takes the switch gate charge of a code change
+xcrail vlo  VSS cap_cmim w=20u l=20u                         $ on VSS, so a fast supply ramp cannot drag vlo up to VDD
 
 * A pin reaches the bit logic only through xmpin, and the inverters run between VDD and vlo.
 * No gate in the pin stage then sees more than VDD - vlo or vlo, 2.2 V at most.
