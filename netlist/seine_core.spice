@@ -52,7 +52,7 @@ xmno   OUT gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.
 
 * Miller branch
 xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ Rz about 1.5/gm2 at the smallest output gm, which is at ss_hot
-xcc    m   OUT cap_cmim w=44.5u l=44.5u               $ 3 pF, sets GBW with gm1
+xcc    m   OUT cap_cmim w=31.6u l=31.6u               $ 1.5 pF, sets GBW with gm1
 
 * wire loads
 xwgp   gp     VSS cparasitic c=15f

@@ -84,3 +84,18 @@ at ss_hot, where the fast rppd is lowest.
 
 Fix: Rz is now w=2u l=2.4u. The nulling bench gives 1.59 at tt and 1.44 at ss_hot, and
 the phase margin moved by less than 0.3 degrees.
+
+## Supply rejection short of its stretch row
+
+The psrr bench gave 57.6 dB at 10 kHz at tt against the 60 dB stretch row.
+
+Cause: Cc ties the PMOS output gate to OUT, so a supply step changes the output PMOS's
+gate-source voltage and the loop must cancel the current that follows. What remains at
+the output falls with the loop gain at 10 kHz, which the 3 pF Cc held to a 3.6 MHz
+crossover at tt, with 30 degrees more phase margin than the 55 asked.
+
+Fix: Cc went from 3 pF to 1.5 pF (w=l=31.6u). At 2 pF, the first try, the row read
+60.9 dB at tt; at 1.5 pF it reads 63.3 dB, the crossover moves to 6.7 MHz at tt and
+7.9 MHz at ff_hot, and the phase margin is 74.5 degrees at its lowest (ff_hot, 2.5 V).
+Rz gm2 reads 1.48 at ss_cold, settling 160 ns and THD -91.1 dB at tt. These figures are
+from `signoff sim` of the psrr, loop, nulling, settle and thd benches on the schematic.
