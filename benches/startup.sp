@@ -29,7 +29,7 @@ let ref_nominal = v(xdut.xbias.ref_res)
 let ramp_end = v(ramp_end)
 print ref_nominal ramp_end > startup_op.txt
 let stop = ramp_end + 40u
-let step = stop / 4000
+let step = stop / 8000
 save v(out) v(inp) v(xdut.xbias.ref_res)
 tran $&step $&stop 0 $&step uic
 wrdata startup.dat v(out) v(inp) v(xdut.xbias.ref_res)

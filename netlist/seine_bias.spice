@@ -17,12 +17,14 @@ xmsd   kick ref_gate_n VSS VSS sg13_hv_nmos w=0.9u l=9.4u ng=1        $ one fing
 xmsk   kick ref_gate_p ref_gate_p VDD sg13_hv_pmos w=2u l=0.5u ng=1   $ leaker, out-leaks xmsd while both are off
 xcsu   VDD kick cap_cmim w=8u l=8u                                    $ about 100 fF, kick follows a 2 us ramp
 xmpu1  pull pull VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1               $ weak pull-up, tens of nA, that xmsd overpowers
-xmpu2  kick kick pull VDD sg13_hv_pmos w=0.3u l=40u ng=1              $ same as xmpu1, two diodes keep kick low once running
+xmpu2  kick VSS  pull pull sg13_hv_pmos w=0.3u l=40u ng=1             $ gate on VSS, bulk on its source, so no gate sees 3.3 V
 
 * A reference held in its zero-current state with the supply already up restarts
 * through xmpu1 and xmpu2, which lift kick by DC. Once the core runs, xmsd pulls
-* kick back to a few tens of mV and xmsu is off. The leaker has its gate on its own
-* source and keeps the full supply off its drain.
+* kick back to a few tens of mV and xmsu is off. Two diodes in series would stop kick
+* two thresholds below VDD, about 1.2 V at ss_cold, too low to turn xmsu on once
+* ref_gate_n has risen, so xmpu2 has its gate on VSS and shares the supply with xmpu1.
+* The leaker has its gate on its own source and keeps the full supply off its drain.
 
 * sinks, 10 uA and 2 uA
 xmoi   IB_INPUT  ref_gate_n VSS VSS sg13_hv_nmos w=9u l=9.4u ng=10    $ ten fingers of xmn1

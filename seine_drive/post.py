@@ -140,6 +140,11 @@ def startup(folder):
     return {"startup_us": result * 1e6}
 
 
+def restart(folder):
+    """The startup measurement, timed from the release of the held reference."""
+    return {"restart_us": value for value in startup(folder).values()}
+
+
 def output_stage(folder):
     time, (out,) = read_table(folder / "output_stage.dat", 1)
     figure = measure.thd(time, out, 100e3, start=20e-6)
@@ -147,7 +152,7 @@ def output_stage(folder):
             "stage_hd3_dbc": figure.harmonics_dbc[1], "stage_thd_db": figure.thd_db}
 
 
-COMMANDS = {"output_stage": output_stage, "startup": startup, "thd": thd, "settle": settle, "nulling": nulling}
+COMMANDS = {"output_stage": output_stage, "startup": startup, "restart": restart, "thd": thd, "settle": settle, "nulling": nulling}
 
 
 def main(argv=None):

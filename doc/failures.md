@@ -99,3 +99,31 @@ Fix: Cc went from 3 pF to 1.5 pF (w=l=31.6u). At 2 pF, the first try, the row re
 7.9 MHz at ff_hot, and the phase margin is 74.5 degrees at its lowest (ff_hot, 2.5 V).
 Rz gm2 reads 1.48 at ss_cold, settling 160 ns and THD -91.1 dB at tt. These figures are
 from `signoff sim` of the psrr, loop, nulling, settle and thd benches on the schematic.
+
+## Held reference restarted only after 60 us at ss_cold
+
+The first DC pull-up on `kick`, two diode-connected PMOS in series from VDD, failed the
+restart bench at ss_cold: with the reference and `kick` held low until 1 us, the
+reference was still off at 40 us, and it came up at about 90 us.
+
+Cause: two diodes stop `kick` two thresholds below VDD, about 1.2 V at 3.0 V and -40 C.
+Once the start-up current has lifted ref_gate_n to about 0.45 V, xmsu has too little
+gate drive left, and the reference creeps up on sub-threshold currents.
+
+Fix: xmpu2 has its gate on VSS and its bulk on its own source, so `kick` can rise to one
+threshold below VDD while no gate sees more than about half the supply. The restart bench
+then gives 2.0 us at tt, 3.4 us at ss_cold, 4.0 us at ff_hot and 2.7 us at ss_hot
+(`signoff sim` of the restart bench on the schematic, each corner).
+
+## Start-up bench stopped on a time step at ss_cold
+
+With the new pull-up, the 200 us ramp at ss_cold stopped at 88.9 us with "Timestep too
+small" at the input node, while the supply passed 1.33 V and the reference was coming up.
+
+Cause: numerical, not the circuit. The same run with half the largest time step, with
+a 1 TOhm shunt on every node, or with 30 um long pull-up devices ran through, and each
+settled to 2.0000 V.
+
+Fix: the startup bench takes its largest step as a 8000th of the run instead of a
+4000th. The four corners then give 0.025 to 0.087 us for the 2 us ramp and 0 for the
+200 us ramp.
