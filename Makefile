@@ -6,7 +6,7 @@ BENCHES := function loop thd settle iq nulling startup trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks clean
+.PHONY: typical test signoff blocks rules clean
 
 # the whole circuit, every bench at the typical corner
 typical:
@@ -14,6 +14,7 @@ typical:
 
 test:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -27,6 +28,11 @@ blocks:
 	  if [ $$block = output_stage ]; then SIGNOFF_DIR=build/blocks/output_stage/$$corner $(PYTHON) -m seine_drive.post output_stage || exit 1; fi; \
 	  if [ $$block = stress ]; then $(PYTHON) -m seine_drive.stress build/blocks/stress/$$corner || exit 1; fi; \
 	done; done
+
+# LU.b and wide-metal spacing of the kit on the drawn core
+rules:
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+	$(PYTHON) tools/kit_rules.py build/gds/seine_core.gds --cell seine_core
 
 clean:
 	rm -rf build

@@ -161,6 +161,10 @@ benches. `.ci/run` installs what it needs, runs `make test`, then `signoff run` 
 configuration in `signoff/`, and prints `signoff/pending`. On a clean clone it took 108 s
 of wall time on 8 cores, with the planted fault included.
 
+`make rules` counts violations of two kit rules on `build/gds/seine_core.gds`: the latch-up
+tie distance (LU.b) and the spacing beside wide metal lines. It fails on any violation, and
+on a layout it cannot measure.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, which is not
@@ -177,6 +181,6 @@ the verdict is `SIGNOFF OPEN`: every row that is not met or not built is in
 | `benches/blocks/` | block benches, run with `tools/spice_corner.py` |
 | `seine_drive/` | measurements, trim procedure, instrument and bench post-processing |
 | `tests/` | pytest tests |
-| `tools/` | block-bench runner, trim netlist generator |
+| `tools/` | block-bench runner, trim netlist generator, kit rule counts |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review table, design failures |
