@@ -34,5 +34,10 @@ rules:
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) tools/kit_rules.py build/gds/seine_core.gds --cell seine_core
 
+# the 30 mismatch samples trimmed at 27 C, read again at -40 and 105 C at their codes
+offset-drift:
+	@mkdir -p build
+	signoff sim $(CONFIG) offset --corner tt | tee build/offset-drift.log
+
 clean:
 	rm -rf build

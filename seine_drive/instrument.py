@@ -103,6 +103,10 @@ class BufferTester:
         self.session.command("op")
         return (self.session.value("v(out)") / 2 - self.session.value("v(inp)")) * 1000
 
+    def set_temperature(self, celsius):
+        """The same sample at another temperature; its mismatch stays drawn."""
+        self.session.command(f"option temp={celsius:g}")
+
 
 def osdi_commands(kit_root):
     folder = Path(kit_root, "ihp-sg13g2/libs.tech/ngspice/osdi")

@@ -68,14 +68,23 @@ def main():
             for line in instrument.osdi_commands(instrument.kit_root()):
                 session.command(line)
             session.command(f"source {deck}")
-            result = trim.trim(instrument.BufferTester(session, supply))
+            tester = instrument.BufferTester(session, supply)
+            result = trim.trim(tester)
+
+            # the production code at the ends of the temperature range, signed
+            drift = {}
+            for name, celsius in (("offset_trimmed_cold_mv", -40), ("offset_trimmed_hot_mv", 105)):
+                tester.set_temperature(celsius)
+                tester.write_code(result.code)
+                drift[name] = tester.measure_offset_mv()
+            tester.set_temperature(float(environment("SIGNOFF_TEMP")))
         except (instrument.SpiceError, trim.TrimError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
 
     for code, value in result.measurements:
         print(f"code {code:2d}: {value:+.4f} mV")
-    for name, value in figures(result).items():
+    for name, value in {**figures(result), **drift}.items():
         print(f"{name} = {value:.5g}")
     if result.at_limit:
         print("note: the search ended at the end of the trim range")
