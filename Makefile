@@ -6,7 +6,7 @@ BENCHES := function loop thd settle iq nulling startup trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks rules clean
+.PHONY: typical test signoff blocks rules offset-drift clean
 
 # the whole circuit, every bench at the typical corner
 typical:
