@@ -37,7 +37,7 @@ rules:
 # the 30 mismatch samples trimmed at 27 C, read again at -40 and 105 C at their codes
 offset-drift:
 	@mkdir -p build
-	signoff sim $(CONFIG) offset --corner tt | tee build/offset-drift.log
+	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
 
 clean:
 	rm -rf build
