@@ -3,7 +3,7 @@
 .subckt seine_bias VDD VSS IB_INPUT IB_CORE_P IB_CORE_N IB_TRIM
 
 * PMOS mirror, 5 uA a branch
-xmp1   ref_gate_p ref_gate_p VDD VDD sg13_hv_pmos w=10u l=5u ng=5    $ 1 uA a finger, long so the core moves 0.6 % from 3.0 to 3.6 V
+xmp1   ref_gate_p ref_gate_p VDD VDD sg13_hv_pmos w=10u l=5u ng=5    $ 1 uA a finger, long for a high output resistance against VDD
 xmp2   ref_gate_n ref_gate_p VDD VDD sg13_hv_pmos w=10u l=5u ng=5    $ same as xmp1
 
 * NMOS pair, 1:4

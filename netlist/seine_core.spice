@@ -51,7 +51,7 @@ xmpo   OUT gp  VDD VDD sg13_hv_pmos w=390u l=0.5u ng=30 $ 0.15 V overdrive at 2.
 xmno   OUT gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.5 V out with the load
 
 * Miller branch
-xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ Rz about 1.5/gm2 at the smallest output gm, which is at ss_hot
+xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ keeps Rz gm2 above 1 at the smallest output gm, the nulling row
 xcc    m   OUT cap_cmim w=31.6u l=31.6u               $ 1.5 pF, sets GBW with gm1
 
 * wire loads

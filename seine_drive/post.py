@@ -149,7 +149,8 @@ def output_stage(folder):
     time, (out,) = read_table(folder / "output_stage.dat", 1)
     figure = measure.thd(time, out, 100e3, start=20e-6)
     return {"stage_peak_v": figure.fundamental, "stage_hd2_dbc": figure.harmonics_dbc[0],
-            "stage_hd3_dbc": figure.harmonics_dbc[1], "stage_thd_db": figure.thd_db}
+            "stage_hd3_dbc": figure.harmonics_dbc[1], "stage_harmonic_dbc": max(figure.harmonics_dbc[:2]),
+            "stage_thd_db": figure.thd_db}
 
 
 COMMANDS = {"output_stage": output_stage, "startup": startup, "restart": restart, "thd": thd, "settle": settle, "nulling": nulling}
