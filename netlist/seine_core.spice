@@ -54,13 +54,4 @@ xmno   OUT gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.
 xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ Rz about 1.5/gm2 at the smallest output gm, which is at ss_hot
 xcc    m   OUT cap_cmim w=44.5u l=44.5u               $ 3 pF, sets GBW with gm1
 
-* wire loads
-xwgp   gp     VSS cparasitic c=15f
-xwgn   gn     VSS cparasitic c=10f
-xwm    m      VSS cparasitic c=5f
-xwout  OUT    VSS cparasitic c=20f
-xwfa   FOLD_A VSS cparasitic c=8f
-xwfb   FOLD_B VSS cparasitic c=8f
-xwdl   dl     VSS cparasitic c=8f
-
 .ends seine_core
