@@ -6,7 +6,7 @@ BENCHES := function loop thd settle iq nulling startup trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks clean
+.PHONY: typical test signoff blocks layout layout-png clean
 
 # the whole circuit, every bench at the typical corner
 typical:
@@ -27,6 +27,15 @@ blocks:
 	  if [ $$block = output_stage ]; then SIGNOFF_DIR=build/blocks/output_stage/$$corner $(PYTHON) -m seine_drive.post output_stage || exit 1; fi; \
 	  if [ $$block = stress ]; then $(PYTHON) -m seine_drive.stress build/blocks/stress/$$corner || exit 1; fi; \
 	done; done
+
+# the drawn core, from the kit's PCells
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/seine_core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build
