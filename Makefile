@@ -6,7 +6,7 @@ BENCHES := function loop thd settle iq nulling startup trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks rules offset-drift clean
+.PHONY: typical test signoff blocks layout layout-png rules offset-drift clean
 
 # the whole circuit, every bench at the typical corner
 typical:
@@ -30,7 +30,7 @@ blocks:
 	done; done
 
 # LU.b and wide-metal spacing of the kit on the drawn core
-rules:
+rules: layout
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) tools/kit_rules.py build/gds/seine_core.gds --cell seine_core
 
@@ -38,6 +38,15 @@ rules:
 offset-drift:
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
+
+# the drawn core, from the kit's PCells
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/seine_core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build
