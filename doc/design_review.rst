@@ -35,8 +35,8 @@ or run that covers the finding today; where that part is not built yet, the item
      - The ``nulling`` bench reads only the two output gates, the Rz-Cc node and OUT.
        Rz Cc comes from the branch voltages, and the output-stage gm relative to Cc from
        a fit of KCL at OUT, so no device or instance name is used.
-     - ``nulling`` bench, ``tests/test_post.py``, planted fault ``short_nulling_resistor``;
-       the extracted run waits for the drawing (pending ``seine_core_layout``)
+     - ``nulling`` bench on the extracted core, ``tests/test_post.py``, planted layout
+       fault ``dropped_rz_digit``
    * - R3
      - A search that reads only the sign stops on either side of zero. With a 0.66 mV step
        about 10 % of samples end above 0.6 mV and a 30-sample run fails 95 % of the time.
@@ -96,8 +96,9 @@ or run that covers the finding today; where that part is not built yet, the item
      - moderate
      - CI booked at 11 minutes for faults. The second circuit fault is aimed at the short
        ``nulling`` bench.
-     - planted fault ``short_nulling_resistor`` (fails ``rz_above_inverse_gm2``); pending
-       ``fault_circuit_model`` and ``fault_layout``
+     - planted faults ``dropped_rz_digit`` (layout, fails ``rz_above_inverse_gm2``) and
+       ``swapped_divider_digits`` (fails ``function_typical``); pending
+       ``fault_circuit_model``
    * - S1
      - Offset and THD error are signed, and their rows have only a max. A sample that the
        trim leaves at -2 mV prints -2 and passes a 0.6 mV max. A model at -80 dB against
@@ -108,3 +109,72 @@ or run that covers the finding today; where that part is not built yet, the item
        transistors when the model is built.
      - ``tests/test_post.py`` (a -2 mV residual prints 2); pending
        ``seine_drive:spec:model_thd_agreement``
+
+Findings R11 to R17 concern the first cut as built, run at the corners and the
+crossings, and the plan for the drawing and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - With the supply up and the reference held in its zero-current state, ``kick``
+       rose only through leakage. At ss_cold a 4 s run never started.
+     - serious
+     - A DC pull-up on ``kick`` (xmpu1, a long diode, and xmpu2 with its gate on VSS)
+       that xmsd overpowers once the core runs.
+     - ``restart`` bench and row of the project's configuration (reference and ``kick``
+       held until 1 us), ``startup`` bench
+   * - R12
+     - The trim rail's reservoir capacitor to VDD dragged vlo up a 2 us ramp, so at
+       ff_hot the pin devices saw 3.43 V for about 1 us.
+     - serious
+     - The capacitor returns to VSS, and the diode stack alone sets VDD - vlo.
+     - ``benches/blocks/stress_ramp.sp`` and ``stress_code.sp`` with
+       ``seine_drive.stress`` (``make blocks``), ``tests/test_stress.py``
+   * - R13
+     - The trim step follows the reference over temperature while the offset it cancels
+       does not. A sample trimmed to +0.33 mV at 27 C reads +1.22 mV at 105 C.
+     - moderate
+     - None this round, because the specification holds the trimmed offset at 27 C
+       only. The 30 samples are read again at -40 and 105 C at their production codes and
+       the figures are given in the README. A unit current that follows gm1 over
+       temperature is later work, so the finding stays open.
+     - ``offset`` bench (``offset_trimmed_cold_mv``, ``offset_trimmed_hot_mv``),
+       ``make offset-drift``
+   * - R14
+     - The block runner read errors from stdout only, the stress check always returned 0,
+       and the THD floor margin had no row.
+     - moderate
+     - The runner fails on errors in either stream, failed measures and missing vectors,
+       the stress check fails above the rating and on a missing record, and the floor
+       margin is the row ``thd_floor_margin`` (20 dB or more).
+     - ``tests/test_spice_corner.py``, ``tests/test_stress.py``, ``thd_floor_margin`` row
+   * - R15
+     - A polynomial fitted to the stage's DC transfer leaves out the Miller loop that Cc
+       closes, so the model would land 30 dB above the transistors.
+     - serious
+     - The model takes the stage's harmonics with Cc in place, and its stage term is held
+       to the block bench within 1 dB.
+     - the behavioural model, which is not built yet (pending
+       ``seine_drive:spec:model_thd_agreement``)
+   * - R16
+     - Once the core has its layout key, a fault patched into its netlist reaches no
+       simulation, and an rppd's length is compared by LVS.
+     - serious
+     - The dropped-digit Rz is a patch to the layout script that redraws the core. The
+       circuit fault sits in the divider, which stays schematic.
+     - planted faults ``dropped_rz_digit`` (fails ``rz_above_inverse_gm2`` on the
+       extraction, and LVS of ``seine_core``) and ``swapped_divider_digits``
+   * - R17
+     - The stage harmonics divided by 1 + T(k f) predict THD 5 dB above the transistors
+       at ss_cold.
+     - moderate
+     - The source of the gap is traced before the model is trusted.
+     - the behavioural model, which is not built yet (pending ``fault_circuit_model`` and
+       ``seine_drive:spec:model_thd_agreement``)

@@ -127,3 +127,29 @@ settled to 2.0000 V.
 Fix: the startup bench takes its largest step as a 8000th of the run instead of a
 4000th. The four corners then give 0.025 to 0.087 us for the 2 us ramp and 0 for the
 200 us ramp.
+
+## First drawing of seine_core failed DRC
+
+LVS matched on the first run of `layout/seine_core.py`, and the kit's DRC deck found
+four Pin.f_M5 errors.
+
+Cause: the Metal5 wires of IB_CORE_P and IB_CORE_N, which stay within one row, were
+shorter than their label pin boxes. Where ptap1 and ntap1 strips met at the corner of a
+tie ring, the two PCells' contacts also came closer than the contact spacing allows.
+
+Fix: those Metal5 wires are at least 3 um long, and the side strips of each ring stop
+0.4 um short of the corner with Metal1 bridging the gap. DRC then gave zero errors and
+LVS a unique match (`signoff run signoff/seine_core.toml --only drc,lvs`).
+
+## Nulling figure moved with the wiring of the drawn core
+
+On the first extraction at tt, Rz gm2 read 1.46 at 2.5 V out against 2.41 on the
+schematic, and moving tracks to cut the gp-to-OUT coupling from 27 fF to 17 fF moved the
+figure at 1.5 V from 2.08 to 2.65.
+
+Cause: the nulling fit separates the two output devices' gm from KCL at OUT, and a few
+fF from gp or gn to OUT enter that fit as if they were gm. The figure is a measurement
+limit as much as a circuit property.
+
+Fix: the tracks of gp and gn keep away from OUT, and the row is read on the extraction
+at every corner in CI.
