@@ -2,14 +2,14 @@
 
 PYTHON ?= python3
 CONFIG := signoff/seine_drive.toml
-BENCHES := function loop thd settle iq nulling startup trim offset psrr
+BENCHES := function loop thd settle iq nulling startup restart trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks layout layout-png rules offset-drift clean
+.PHONY: typical test signoff schematic blocks layout layout-png rules offset-drift clean
 
 # the whole circuit, every bench at the typical corner
-typical:
+typical: layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test:
@@ -17,8 +17,16 @@ test:
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+# every bench at every corner on the schematic core, beside the extracted one of sign-off
+schematic: layout
+	@mkdir -p build/schematic
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --schematic > build/schematic/$$bench.log 2>&1; status=$$?; \
+	  grep '^row' build/schematic/$$bench.log; [ $$status = 0 ] || exit $$status; \
+	done
 
 # block benches at every corner, outside sign-off
 blocks:
@@ -35,7 +43,7 @@ rules: layout
 	$(PYTHON) tools/kit_rules.py build/gds/seine_core.gds --cell seine_core
 
 # the 30 mismatch samples trimmed at 27 C, read again at -40 and 105 C at their codes
-offset-drift:
+offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
 
