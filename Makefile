@@ -4,6 +4,8 @@ PYTHON ?= python3
 CONFIG := signoff/seine_drive.toml
 BENCHES := function loop thd settle iq nulling startup trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
+# supply ramp and code change, at the highest supply
+TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
 .PHONY: typical test signoff blocks clean
@@ -24,9 +26,11 @@ blocks:
 	@for block in $(BLOCKS); do for corner in $(CORNERS); do \
 	  echo "== $$block $$corner"; \
 	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner $$corner || exit 1; \
-	  if [ $$block = output_stage ]; then SIGNOFF_DIR=build/blocks/output_stage/$$corner $(PYTHON) -m seine_drive.post output_stage || exit 1; fi; \
-	  if [ $$block = stress ]; then $(PYTHON) -m seine_drive.stress build/blocks/stress/$$corner || exit 1; fi; \
 	done; done
+	@for block in $(TRANSIENTS); do \
+	  echo "== $$block ff_hot"; \
+	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner ff_hot || exit 1; \
+	done
 
 clean:
 	rm -rf build

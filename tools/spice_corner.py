@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -11,15 +12,40 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/seine_drive.limits.toml"
+CROSSINGS = ROOT / "tools/crossings.toml"
+
+# ngspice goes on after most of these and still exits 0, so its output is read line by line
+FAILURES = [
+    re.compile(r"Error|ERROR|error:"),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find", re.I),
+    re.compile(r"\bmeas(ure)?\b.*\bfailed", re.I),
+    re.compile(r"vector\b.*\bnot found", re.I),
+    re.compile(r"no such (vector|variable)", re.I),
+    re.compile(r"not available or has zero length", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+]
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w()\[\].#@]*)\s*=\s*(\S+)")
+POST = re.compile(r"^\*\s*post:\s*(.+)$", re.I | re.M)
+
+
+class RunError(Exception):
+    pass
 
 
 def corners():
-    """The corners of the locked limits, so this runner and sign-off cannot drift apart."""
-    with open(ROOT / "signoff/seine_drive.limits.toml", "rb") as file:
-        table = tomllib.load(file)
-    return {entry["name"]: dict(process=entry["process"], vdd=entry["vdd"], temp=entry["temp"],
-                                res=entry.get("res", "typ"), cap=entry.get("cap", "typ"))
-            for entry in table["corner"]}
+    """The corners of the locked limits, so this runner and sign-off cannot drift apart, and the crossings."""
+    table = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as file:
+            for entry in tomllib.load(file)["corner"]:
+                if entry["name"] in table:
+                    raise RunError(f"corner {entry['name']} is named twice ({path.name})")
+                table[entry["name"]] = dict(process=entry["process"], vdd=entry["vdd"], temp=entry["temp"],
+                                            res=entry.get("res", "typ"), cap=entry.get("cap", "typ"))
+    return table
 
 
 def header(corner, seed=None):
@@ -46,6 +72,20 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def problems(stdout, stderr):
+    """Lines of an ngspice run that void it, each with the stream it came from."""
+    found = []
+    for stream, text in (("stdout", stdout), ("stderr", stderr)):
+        for line in text.splitlines():
+            if any(pattern.search(line) for pattern in FAILURES):
+                found.append(f"{stream}: {line.strip()}")
+                continue
+            match = FIGURE.match(line)
+            if match and match.group(2).lstrip("+-").lower().startswith(("nan", "inf")):
+                found.append(f"{stream}: {line.strip()}")
+    return found
+
+
 def run(deck, corner, folder, seed=None, extra=()):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -66,22 +106,69 @@ def run(deck, corner, folder, seed=None, extra=()):
     return done
 
 
-def main():
+def post(deck, folder):
+    """Commands on the deck's '* post:' lines, from the project's root with SIGNOFF_DIR on the run folder."""
+    outputs = []
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    for command in POST.findall(Path(deck).read_text()):
+        done = subprocess.run(shlex.split(command), cwd=ROOT, env=environment, capture_output=True, text=True)
+        outputs.append((command, done))
+        with open(folder / "run.log", "a") as log:
+            log.write(f"\n$ {command}\n{done.stdout}{done.stderr}")
+        if done.returncode != 0:
+            break
+    return outputs
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--dir", default=None, help="run folder (default: build/blocks/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
-    args = parser.parse_args()
-    folder = Path(args.dir or ROOT / "build/blocks" / Path(args.deck).stem / args.corner).resolve()
+    args = parser.parse_args(argv)
+    deck = Path(args.deck).resolve()
+    name = f"{Path(args.deck).stem} at {args.corner}"
+    try:
+        known = corners()
+    except (OSError, KeyError, tomllib.TOMLDecodeError, RunError) as error:
+        print(f"spice_corner: {name} cannot run, the corner tables do not read: {error}", file=sys.stderr)
+        return 2
+    if args.corner not in known:
+        print(f"spice_corner: unknown corner {args.corner} (known: {', '.join(sorted(known))})", file=sys.stderr)
+        return 2
+    if not deck.is_file():
+        print(f"spice_corner: no deck {args.deck}", file=sys.stderr)
+        return 2
+
+    folder = Path(args.dir or ROOT / "build/blocks" / deck.stem / args.corner).resolve()
     if folder.exists() and args.dir is None:
         shutil.rmtree(folder)
-    deck = Path(args.deck).resolve()
-    done = run(deck, args.corner, folder, args.seed, args.param)
+    try:
+        done = run(deck, args.corner, folder, args.seed, args.param)
+    except FileNotFoundError as error:
+        print(f"spice_corner: {name} cannot run: {error}", file=sys.stderr)
+        return 2
     sys.stdout.write(done.stdout)
-    failed = done.returncode != 0 or any(word in done.stdout for word in ("Error", "error:", "Timestep too small"))
-    return 1 if failed else 0
+    sys.stderr.write(done.stderr)
+
+    found = problems(done.stdout, done.stderr)
+    if done.returncode != 0:
+        found.insert(0, f"ngspice exited with {done.returncode}")
+    if found:
+        print(f"spice_corner: {name} failed, see {folder / 'run.log'}:", file=sys.stderr)
+        for line in found:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+
+    for command, finished in post(deck, folder):
+        sys.stdout.write(finished.stdout)
+        sys.stderr.write(finished.stderr)
+        if finished.returncode != 0:
+            print(f"spice_corner: {name} failed in '{command}' (exit {finished.returncode})", file=sys.stderr)
+            return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -23,7 +23,9 @@ rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
 
-.option method=gear reltol=1e-4
+* The operating point needs gmin stepping at ss_cold. Without the 1e15 Ohm shunt, its
+* first steps meet a singular matrix on the divider's resistor nodes.
+.option method=gear reltol=1e-4 rshunt=1e15
 .control
 tran 10n 40u 0 20n
 meas tran bias_ua avg i(vbias) from=30u to=40u

@@ -3,6 +3,7 @@
 .include ../../netlist/seine_input.spice
 .include ../../netlist/seine_core.spice
 .include ../../netlist/seine_divider.spice
+* post: python3 -m seine_drive.post output_stage
 
 vsup vdd 0 {vdd}
 
