@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff blocks clean
+.PHONY: typical test signoff blocks crossings clean
 
 # the whole circuit, every bench at the typical corner
 typical:
@@ -31,6 +31,10 @@ blocks:
 	  echo "== $$block ff_hot"; \
 	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner ff_hot || exit 1; \
 	done
+
+# shortest benches at the crossings that the four corners skip
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
