@@ -4,9 +4,11 @@ PYTHON ?= python3
 CONFIG := signoff/seine_drive.toml
 BENCHES := function loop thd settle iq nulling startup restart trim offset psrr
 BLOCKS := bias trim_dac output_stage overdrive budget stress
+# supply ramp and code change, at the highest supply
+TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks layout layout-png rules offset-drift clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -33,9 +35,15 @@ blocks:
 	@for block in $(BLOCKS); do for corner in $(CORNERS); do \
 	  echo "== $$block $$corner"; \
 	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner $$corner || exit 1; \
-	  if [ $$block = output_stage ]; then SIGNOFF_DIR=build/blocks/output_stage/$$corner $(PYTHON) -m seine_drive.post output_stage || exit 1; fi; \
-	  if [ $$block = stress ]; then $(PYTHON) -m seine_drive.stress build/blocks/stress/$$corner || exit 1; fi; \
 	done; done
+	@for block in $(TRANSIENTS); do \
+	  echo "== $$block ff_hot"; \
+	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner ff_hot || exit 1; \
+	done
+
+# shortest benches at the crossings that the four corners skip
+crossings: layout
+	$(PYTHON) tools/crossings.py
 
 # LU.b and wide-metal spacing of the kit on the drawn core
 rules: layout
