@@ -14,7 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tools/crossings.toml"
 BUILD = ROOT / "build/crossings"
-BENCHES = ["function", "loop", "nulling", "startup", "iq", "trim", "psrr"]
+# Quiescent current, trim range and step and supply rejection are held at the typical corner
+# only, so their benches stay out; the budget and trim DAC block benches show those figures.
+BENCHES = ["function", "loop", "nulling", "startup", "restart"]
 JOBS = 3
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")

@@ -35,7 +35,7 @@ rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
 
-.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control
 * drive sized for 1 V peak at OUT
 ac lin 1 100k 100k

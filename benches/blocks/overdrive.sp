@@ -14,7 +14,7 @@ rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e15
 .control
 foreach level 0.25 1.25
   alter vsrc dc=$level
