@@ -18,7 +18,7 @@ vmid mid 0 1.5
 
 .option method=gear reltol=1e-4
 .control
-tran 20n 120u 0 20n uic
+tran 10n 120u 0 10n uic
 
 * gain between two points of the rising ramp, which lag equally
 meas tran in_lo find v(inp) at=25u

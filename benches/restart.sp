@@ -16,8 +16,8 @@ cload out mid 20p
 vmid mid 0 1.5
 
 * Hold switches: both mirror gates off and the start-up gate at VSS, so that after the
-* release only the start-up circuit can leave the zero-current state. The hold is on at
-* the operating point of the transient and lets go at 1 us.
+* release only the start-up circuit can leave the zero-current state. The hold is on
+* from the start of the transient and lets go at 1 us.
 vhold hold 0 dc 0 pwl(0 1 1u 1 1.001u 0)
 vrelease release_at 0 1u
 shn xdut.xbias.ref_gate_n 0 hold 0 swhold
@@ -26,8 +26,9 @@ shk xdut.xbias.kick 0 hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * The plain operating point runs with the hold off (its dc value) and gives the
-* nominal reference level. The nodeset keeps it off the zero-current solution.
-.nodeset v(xdut.xbias.ref_res)=0.2
+* nominal reference level; the pull-up on kick leaves the reference no zero-current
+* solution there. The transient starts from 0 V on every node with the supply already
+* at its value (uic), because an operating point of the held state has floating nodes.
 
 .option method=gear reltol=1e-4
 .control
@@ -36,7 +37,7 @@ let ref_nominal = v(xdut.xbias.ref_res)
 let ramp_end = v(release_at)
 print ref_nominal ramp_end > startup_op.txt
 save v(out) v(inp) v(xdut.xbias.ref_res) v(xdut.xbias.kick)
-tran 10n 40u 0 10n
+tran 10n 40u 0 10n uic
 print v(xdut.xbias.ref_res)[0] v(xdut.xbias.kick)[0] v(out)[0]
 wrdata startup.dat v(out) v(inp) v(xdut.xbias.ref_res)
 .endc

@@ -128,6 +128,11 @@ Fix: the startup bench takes its largest step as a 8000th of the run instead of 
 4000th. The four corners then give 0.025 to 0.087 us for the 2 us ramp and 0 for the
 200 us ramp.
 
+The function bench then failed the same way at ss_cold on the extracted core, at
+1.27 us into its 2 us supply ramp, again at the input node. A run with a 2 ns step shows
+smooth waveforms through that instant, and a 10 ns step runs through, so its largest
+step went from 20 ns to 10 ns.
+
 ## First drawing of seine_core failed DRC
 
 LVS matched on the first run of `layout/seine_core.py`, and the kit's DRC deck found
