@@ -23,21 +23,21 @@ vrelease release_at 0 1u
 shn xdut.xbias.ref_gate_n 0 hold 0 swhold
 shp xdut.xbias.ref_gate_p vdd hold 0 swhold
 shk xdut.xbias.kick 0 hold 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e15
+.model swhold sw vt=0.5 ron=100 roff=1e15
 
 * The plain operating point runs with the hold off (its dc value) and gives the
 * nominal reference level; the pull-up on kick leaves the reference no zero-current
-* solution there. The transient starts from 0 V on every node with the supply already
-* at its value (uic), because an operating point of the held state has floating nodes.
+* solution there. The transient starts from the operating point of the held state, in
+* which most nodes carry no current, so a 1 TOhm shunt on every node defines them.
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 op
 let ref_nominal = v(xdut.xbias.ref_res)
 let ramp_end = v(release_at)
 print ref_nominal ramp_end > startup_op.txt
 save v(out) v(inp) v(xdut.xbias.ref_res) v(xdut.xbias.kick)
-tran 10n 40u 0 10n uic
+tran 10n 40u 0 10n
 print v(xdut.xbias.ref_res)[0] v(xdut.xbias.kick)[0] v(out)[0]
 wrdata startup.dat v(out) v(inp) v(xdut.xbias.ref_res)
 .endc
