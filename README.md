@@ -30,157 +30,260 @@ input offset. The gain is set by a 20 kOhm and 20 kOhm rppd divider.
                              VSS
 ```
 
-Every block is transistors and kit passives. Nothing is drawn yet, so every figure below
-comes from the schematic netlists, with estimated wire loads (`cparasitic`) and the
-junction areas that IHP's sg13_hv subcircuits compute from w and ng (checked once at tt:
-the output NMOS gets as = 27 um2 and pd = 146 um).
+Every block is transistors and kit passives. The core, `seine_core`, is drawn by
+`layout/seine_core.py` and every sign-off bench simulates its extraction (capacitance
+only). The reference, the input pair, the trim DAC and the divider stay schematic.
+
+![seine_core layout](doc/seine_core_layout.png)
+
+The core measures 173.5 x 177.3 um in eight rows. From the bottom they hold the NMOS
+output row, the NMOS class-AB device with its stack top, the folding sinks around their
+reference, the NMOS cascodes with their gate replica, the PMOS cascodes with theirs, the
+PMOS mirror with the PMOS reference and its copies, the PMOS class-AB device with its
+stack top, and the PMOS output row. Both output rows have a tie ring.
+xmsp1 sits between the two halves of the xmpo row and xmsn1 between the two halves of the
+xmno row. The pairs, the mirror and the sinks are interdigitated ABBA with dummies at the
+row ends. Rz and Cc sit at the right, at the end of the gp track. Ports and the probed
+nets gp, gn and m are labelled on metal in the top cell.
 
 ## Results
 
-Figures are the worst over the four corners unless a corner is named. Run A is
-`signoff run signoff/seine_drive.toml` on the schematic, the run that CI makes, with 30
-fixed-seed mismatch samples for the offset rows. Run B is `make blocks`, the block
-benches at the same four corners outside sign-off.
+Figures are the worst over the four corners unless a corner is named. The runs:
 
-| Row | Limit | Result | Where | Source | Run |
-|---|---|---|---|---|---|
-| Open-loop DC gain at 0.5, 1.5, 2.5 V out | 66 dB min | 78.6 dB | ff_hot, 0.5 V | schematic | A |
-| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 87.9 deg | ff_hot, 2.5 V | schematic | A |
-| THD at 100 kHz, 2 Vpp | -60 dB max | -83.9 dB | ss_cold | schematic | A |
-| Settling of a 1 V step to 0.1 % | 1000 ns max | 420 ns | ss_cold | schematic | A |
-| Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | tt | schematic | A |
-| Offset sigma before trim | reported | 1.80 mV | tt | schematic | A |
-| Quiescent current, divider included | 0.6 mA max | 0.456 mA | tt | schematic | A |
-| Rz times the smallest output-stage gm | 1.0 min | 1.39 | ss_cold | schematic | A |
-| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | tt | schematic | A |
-| Tracking error over the input sweep | 20 mV max | 2.25 mV | ss_cold | schematic | A |
-| Start-up after 2 us and 200 us ramps | 10 us max | 5.46 us | ss_cold, 2 us | schematic | A |
-| Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | tt | schematic | A |
-| Mean trim step | 0.55 to 0.75 mV | 0.707 mV | tt | schematic | A |
-| Model against transistors, THD at 100 kHz | 3 dB max | not built | | model | |
-| THD at 20 kHz (stretch) | -70 dB max | not built | | model | |
-| PSRR at 10 kHz (stretch) | 60 dB min | 57.6 dB, missed | tt | schematic | A |
-
-The THD bench also prints its numerical floor, the harmonics of the difference between
-the run and a second run at half the step and a tenth of the tolerance. In run A the floor
-lies 70.7 to 74.7 dB below the figure at the four corners (-157.8 dB at tt).
-
-### Output stage (block benches, run B)
-
-The output stage alone, driven at FOLD_B by a current as the pair drives it, with Cc in
-place, the divider and the rated load, and 1.0 V peak at 100 kHz on OUT
-(`benches/blocks/output_stage.sp`):
-
-| Corner | HD2 | HD3 |
+| Run | Command | What it simulates |
 |---|---|---|
-| tt | -57.0 dBc | -82.5 dBc |
-| ss_cold | -54.2 dBc | -75.1 dBc |
-| ff_hot | -60.2 dBc | -76.0 dBc |
-| ss_hot | -62.3 dBc | -69.6 dBc |
+| A | `signoff run signoff/seine_drive.toml`, as CI runs it | extracted core, 30 fixed-seed mismatch samples for the offset rows |
+| S | `make schematic` | the same benches with the schematic core |
+| C | `signoff run signoff/seine_core.toml`, as CI runs it | the extracted core alone |
+| B | `make blocks` | block benches on the schematic, outside sign-off |
+| X | `make crossings` | the short benches at five crossings, outside sign-off |
 
-Each harmonic is divided by the loop gain at its own frequency, and the stage meets the
--44 dBc that the budget asks of it at ss_cold by 10 dB.
+| Row | Limit | Schematic (S) | Extracted (A) | Worst at |
+|---|---|---|---|---|
+| Open-loop DC gain at 0.5, 1.5, 2.5 V out | 66 dB min | 78.6 dB | 78.4 dB | ff_hot, 0.5 V |
+| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 74.8 deg | 72.2 deg | ff_hot, 2.5 V |
+| THD at 100 kHz, 2 Vpp | -60 dB max | -87.6 dB | -87.1 dB | ff_hot |
+| THD above its numerical floor | 20 dB min | 65.3 dB | 68.1 dB | ss_cold |
+| Settling of a 1 V step to 0.1 % | 1000 ns max | 200 ns | 189 ns | ss_cold |
+| Offset after trim, 30 samples | 0.6 mV max | 0.34 mV | 0.35 mV | tt |
+| Offset sigma before trim | reported | 1.67 mV | 1.45 mV | tt |
+| Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.474 mA | tt |
+| Rz times the smallest output-stage gm | 1.0 min | 1.48 (ss_cold) | 1.38 (ff_hot) | |
+| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | 2.000008 | tt |
+| Tracking error over the input sweep | 20 mV max | 1.52 mV | 1.49 mV | ff_hot |
+| Start-up after 2 us and 200 us ramps | 10 us max | 0.087 us | 0.107 us | ss_cold, 2 us |
+| Restart of a held reference, supply up | 10 us max | 3.62 us | 3.75 us | ss_cold |
+| Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | 10.61 mV | tt |
+| Mean trim step | 0.55 to 0.75 mV | 0.707 mV | 0.707 mV | tt |
+| PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.5 dB | tt |
+| Model against transistors, THD at 100 kHz | 3 dB max | not built | | |
+| THD at 20 kHz (stretch) | -70 dB max | not built | | |
+
+The restart and THD floor rows are the project's own, beside the specification's. The
+restart bench holds both mirror gates off and the start-up node `kick` at VSS with bench
+switches, with the supply up from the start, and lets go at 1 us. At ff_hot the operating
+point of that held state converges only through ngspice's transient fallback, which
+sign-off notes. The offset figures of runs A and S differ because the extracted core has
+its own mismatch draw. Both were measured on the same 30 seeds.
+
+### Offset over temperature
+
+The trim is set at 27 C, and the specification holds the trimmed offset there. The offset
+bench reads each sample again at -40 and 105 C at its production code (run A, 30 samples):
+
+| Temperature | Trimmed offset | Samples above 0.6 mV |
+|---|---|---|
+| 27 C | 0.004 to 0.35 mV | 0 |
+| -40 C | -0.62 to +0.63 mV | 2 |
+| 105 C | -0.95 to +1.19 mV | 9 |
+
+The trim step follows the reference current over temperature while the offset it cancels
+comes mostly from threshold mismatch, so a sample trimmed to a few tenths of a millivolt
+drifts by up to a millivolt. This is open in the design review (R13). `make offset-drift`
+repeats the run.
+
+### Output stage
+
+The output stage alone, with ideal bias and pair currents, driven at FOLD_B with Cc in
+place, the divider's 40 kOhm and the rated load, and 1.0 V peak at 100 kHz on OUT
+(`benches/core/output_stage.sp`). Run C uses the extracted core and run B the same stage
+with the real bias and input blocks (`benches/blocks/output_stage.sp`):
+
+| Corner | Larger of HD2 and HD3, C | HD2, B | HD3, B |
+|---|---|---|---|
+| tt | -57.9 dBc | -58.8 dBc | -82.5 dBc |
+| ss_cold | -59.0 dBc | -57.9 dBc | -78.0 dBc |
+| ff_hot | -56.9 dBc | -58.9 dBc | -79.0 dBc |
+| ss_hot | | -63.3 dBc | -67.8 dBc |
+
+The budget asks -44 dBc of the stage, and the closed loop divides each harmonic by the
+loop gain at its own frequency.
 
 Output pair overdrive, |Vgs| - |Vth| from the device's own threshold, with the rated load
-(`benches/blocks/overdrive.sp`):
+(`benches/blocks/overdrive.sp`, run B):
 
 | Output | Device | tt | ss_hot |
 |---|---|---|---|
 | 0.5 V | NMOS, sinking 0.30 mA at tt | 0.133 V | 0.178 V |
 | 2.5 V | PMOS, sourcing 0.40 mA at tt | 0.141 V | 0.172 V |
 
-Both stay under the 0.15 V asked at tt, and the loop, THD and nulling rows hold at
-ss_hot with the larger overdrive.
-
 ### Operating point
 
 Supply current of each block at tt, 3.3 V and 1.5 V output (`benches/blocks/budget.sp`,
-run B):
+run B, schematic core):
 
 | Block | Current | Budget |
 |---|---|---|
-| seine_bias (reference, start-up, IB_CORE_N) | 19.9 uA | 20 uA |
+| seine_bias (reference, start-up, IB_CORE_N) | 20.0 uA | 20 uA |
 | seine_input (tail and its reference diode) | 50.2 uA | 50 uA |
 | seine_core | 382 uA | 380 uA |
 | of which the output pair | 295 uA | 300 uA |
 | seine_trim (reference, units, local rail) | 4.1 uA | under 5 uA |
-| total, divider included | 456 uA | about 520 uA |
+| total, divider included | 457 uA | about 520 uA |
 
-The divider takes 37.5 uA of the output pair's current at mid-scale. The same bench gives
-a total of 0.344 mA at ss_cold and 0.644 mA at ff_hot and ss_hot, where the reference
-current is highest. The specification holds the quiescent current at tt only. The reference gives
-10.0 uA on each of IB_INPUT, IB_CORE_P and IB_CORE_N and 2.0 uA on IB_TRIM at tt. Its
-level v(ref_res) is 199 mV at tt, 163 mV at ss_cold, 261 mV at ff_hot and 280 mV at
-ss_hot (`benches/blocks/bias.sp`, run B).
+The extracted core draws 18 uA more at tt (run A, 0.474 mA). Its floating pair and stack
+tops are drawn as two fingers of half the width for the ABBA placement, which moves the
+translinear loop's quiescent current a little. The reference gives 10.0 uA on each of
+IB_INPUT, IB_CORE_P and IB_CORE_N and 2.0 uA on IB_TRIM at tt, 7.5 uA and 1.5 uA at
+ss_cold, and 14.4 uA and 2.9 uA at ff_hot (`benches/blocks/bias.sp`, run B).
 
 ### Trim DAC
 
 Bit k steers 2^k unit currents of 51.3 nA to FOLD_A when its pin is high, and one fixed
 unit always flows into FOLD_B, so code 16 is the zero. The step is 0.707 mV at the input
 (run A), and the offset rises with the code. The switch gates swing between VDD and a
-local rail 1.55 to 2.14 V below it, and the pins reach the bit logic through PMOS pass
-devices, so no gate sees the whole supply. The largest gate-source voltage is 2.14 V
-(ss_cold) and the largest gate-drain voltage 2.86 V (ff_hot, code 0), against the
-3.3 V rating (`benches/blocks/trim_dac.sp`, run B, over all 32 codes). Because a pin
-passes into the VDD-to-rail domain through a PMOS, a high pin must come within that
-device's threshold of VDD, which static CMOS levels from the same supply meet.
+local rail 1.5 to 2.2 V below it, and the pins reach the bit logic through PMOS pass
+devices, so no gate sees the whole supply. Because a pin passes into the VDD-to-rail
+domain through a PMOS, a high pin must come within that device's threshold of VDD, which
+static CMOS levels from the same supply meet.
 
-`benches/blocks/stress.sp` takes the terminal voltages of all 125 MOS devices of the
-buffer from operating points at 0.5, 1.5 and 2.5 V output and codes 0, 16 and 31
-(`python3 -m seine_drive.stress`, run B). No device sees more than 3.3 V from gate to
-source or drain at any corner:
+### Device voltages
 
-| Corner | Largest gate-source | Largest gate-drain | Largest drain-source |
+The stress benches take the terminal voltages of all 127 MOS devices of the buffer and
+check them against the 3.3 V rating of the HV devices (`seine_drive.stress`, run B). The
+static bench covers 0.5, 1.5 and 2.5 V output at codes 0, 16 and 31 at the four corners.
+The transient benches, at ff_hot, ramp the supply from 0 to 3.6 V in 2 us with the pins
+low, and step the code from 16 to 15 and back with 1 ns pin edges through 200 Ohm.
+
+| Case | Gate-source | Gate-drain | Drain-source | Gate-bulk |
+|---|---|---|---|---|
+| static, tt | 1.87 V | 2.47 V | 2.82 V | 3.30 V |
+| static, ss_cold | 2.09 V | 2.09 V | 2.52 V | 3.00 V |
+| static, ff_hot | 1.95 V | 2.82 V | 3.13 V | 3.60 V |
+| static, ss_hot | 1.94 V | 2.11 V | 2.53 V | 3.00 V |
+| supply ramp, ff_hot | 2.09 V (trim pin device) | 3.06 V (trim switch) | 3.49 V | 3.60 V |
+| code change, ff_hot | 2.39 V (trim pin device) | 2.61 V (trim switch) | 2.97 V | 3.82 V |
+
+No gate sees more than 3.3 V to its source or drain. These gates see more than 3.3 V to
+their bulk with the channel formed, and are listed for that reason:
+
+| Devices | Gate-bulk | Where | Why |
 |---|---|---|---|
-| tt | 1.87 V (trim inverter) | 2.47 V (trim switch) | 2.82 V (output PMOS) |
-| ss_cold | 2.09 V (trim inverter) | 2.09 V (trim keeper) | 2.52 V (output PMOS) |
-| ff_hot | 1.95 V (trim pin device) | 2.82 V (trim switch) | 3.13 V (output PMOS) |
-| ss_hot | 1.94 V (trim keeper) | 2.11 V (trim switch) | 2.53 V (output PMOS) |
+| xtrim.xmi1n0 to xmi1n4, xmi2n0 to xmi2n4, xmkeep0 to xmkeep4 | 3.60 V | static and supply ramp, ff_hot | NMOS of the bit inverters and keepers, whose sources sit on the local rail vlo while their bulk is VSS and their gate at VDD |
+| xtrim.xmi2n0 to xmi2n4, xmkeep0 to xmkeep4 | 3.70 to 3.82 V | code change, ff_hot | the same devices, while the switch gates overshoot VDD by up to 0.22 V on a 1 ns pin edge |
 
-These are static points. Supply ramps and code changes were not swept. The start-up
-capacitor in the reference and the trim rail capacitor have the whole supply across them.
+Their gate-source voltage stays near VDD - vlo, about 2 V, and with the channel formed
+the oxide sees about that.
+
+### Crossings
+
+`make crossings` runs the short benches at the crossings that the specification's ranges
+allow and the four corners skip (run X, extracted core, schematic blocks):
+
+| Crossing | MOS | Passives | Supply | Temperature |
+|---|---|---|---|---|
+| ff_low_hot | ff | bcs | 3.0 V | 105 C |
+| ff_low_cold | ff | bcs | 3.0 V | -40 C |
+| ss_high_cold | ss | wcs | 3.6 V | -40 C |
+| ss_bcs_cold | ss | bcs | 3.0 V | -40 C |
+| ff_wcs_hot | ff | wcs | 3.0 V | 105 C |
+
+| Row | ff_low_hot | ff_low_cold | ss_high_cold | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|
+| Closed-loop gain | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 |
+| Tracking error | 1.43 mV | 0.99 mV | 1.43 mV | 0.93 mV | 1.59 mV |
+| DC gain | 81.0 dB | 111.7 dB | 115.5 dB | 113.2 dB | 89.8 dB |
+| Phase margin | 71.8 deg | 72.5 deg | 78.2 deg | 72.6 deg | 77.2 deg |
+| Rz times gm2 | 1.36 | 1.43 | 1.82 | 1.62 | 1.44 |
+| Start-up | 0.026 us | 0.026 us | 0.040 us | 0.104 us | 0.045 us |
+| Restart | 1.87 us | 2.10 us | 2.31 us | 3.18 us | 2.14 us |
+
+Every row is met at every crossing. The block benches (bias, budget, output stage,
+overdrive, stress, trim DAC) also ran at each crossing and passed, the output stage at
+-57.8 dBc or better. The rows held at tt only (quiescent current, trim range and step,
+PSRR) are not run there. In the first run of the crossings, with the start-up bench at its
+old time step and the restart bench starting from rest, the start-up and restart runs at
+ss_bcs_cold stopped on a time step, and two block benches stopped on ngspice's singular
+matrix warning at ff_low_cold. `doc/failures.md` gives the fixes.
+
+### Kit rules on the drawn core
+
+`make rules` runs `tools/kit_rules.py` on the core: the latch-up tie distance (LU.b, every
+part of an N+ area outside an n-well within 20 um of a substrate tie) and the spacing
+beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). On the drawn core both counts are 0,
+with 28 N+ areas and 7 substrate ties. The kit's own DRC deck gives zero errors and LVS a
+unique match (run C).
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The main job runs every bench on the
-whole circuit at the typical corner:
+Two commands do all the set-up on a fresh machine. The main job draws the core and runs
+every bench on the whole circuit at the typical corner:
 
 ```
 make typical
 ```
 
-The tests of the measurements, the trim procedure and the post-processing (they install
-numpy and pytest when these are missing):
+The tests of the measurements, the trim procedure, the post-processing, the block runner,
+the stress check and the kit rule script (they install numpy, pytest and klayout's Python
+module when these are missing):
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off at every corner, and `make blocks` the block
-benches. `.ci/run` installs what it needs, runs `make test`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. On a clean clone it took 108 s
-of wall time on 8 cores, with the planted fault included.
+| Target | Does |
+|---|---|
+| `make layout` | draws `build/gds/seine_core.gds` with KLayout and the kit's PCells |
+| `make layout-png` | renders `doc/seine_core_layout.png` from it |
+| `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
+| `make signoff` | the whole sign-off of the buffer at every corner (run A) |
+| `make schematic` | every bench at every corner with the schematic core (run S) |
+| `make blocks` | block benches at the four corners and the transient stress cases (run B) |
+| `make crossings` | the short benches at the five crossings (run X) |
+| `make offset-drift` | the 30 trimmed samples read again at -40 and 105 C |
 
-`make rules` counts violations of two kit rules on `build/gds/seine_core.gds`: the latch-up
-tie distance (LU.b) and the spacing beside wide metal lines. It fails on any violation, and
-on a layout it cannot measure.
+`.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
+clean clone it took CI_WALL s of wall time on 8 cores, with the planted faults included.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, which is not
-part of the project. Its last line decides, and only `SIGNOFF PASS` is signed off. Today
-the verdict is `SIGNOFF OPEN`: every row that is not met or not built is in
+part of the project. Its last line decides, and only `SIGNOFF PASS` is signed off.
+`signoff/seine_core.toml` signs off the drawn core alone (DRC, LVS, extraction and the
+output-stage row) and ends in `SIGNOFF PASS`. `signoff/seine_drive.toml` signs off the
+buffer and ends in `SIGNOFF OPEN`: every row that is not met or not built is in
 `signoff/pending` with its reason, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+Planted faults, each a patch that sign-off applies to a copy of the project:
+
+| Fault | Slip it stands for | Caught by |
+|---|---|---|
+| `wrong_bracket` | a min written as max in the trim procedure | `offset_trimmed` |
+| `dropped_rz_digit` | Rz drawn 0.4 um long instead of 2.4 um, in the layout script | `rz_above_inverse_gm2` on the extraction, and LVS of `seine_core` |
+| `swapped_divider_digits` | one divider segment 4.9 um long instead of 9.4 um | `function_typical` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `seine_drive.spice` only wires the blocks |
+| `layout/` | the drawing script of `seine_core` and its picture script |
 | `benches/` | the sign-off decks, one a row group |
+| `benches/core/` | the bench of `seine_core` alone |
 | `benches/blocks/` | block benches, run with `tools/spice_corner.py` |
-| `seine_drive/` | measurements, trim procedure, instrument and bench post-processing |
-| `tests/` | pytest tests |
-| `tools/` | block-bench runner, trim netlist generator, kit rule counts |
-| `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review table, design failures |
+| `seine_drive/` | measurements, trim procedure, instrument, stress check and bench post-processing |
+| `tests/` | pytest tests and planted faults |
+| `tools/` | block-bench runner, crossings, trim netlist generator, kit rule counts |
+| `signoff/` | configurations, locked limits, pending list |
+| `doc/` | design review table, design failures, layout picture |
