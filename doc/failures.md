@@ -158,3 +158,17 @@ limit as much as a circuit property.
 
 Fix: the tracks of gp and gn keep away from OUT, and the row is read on the extraction
 at every corner in CI.
+
+## Static stress bench never left code 0
+
+Once the block runner read ngspice's stderr, the static stress bench failed at every
+corner: its `alter` lines for the trim pins errored, so all nine of its operating points
+had been taken at code 0, and the earlier figures for codes 16 and 31 were not what they
+claimed.
+
+Cause: the runner looked for errors in stdout only, and ngspice prints a failed `alter`
+on stderr.
+
+Fix: the runner fails on an error in either stream, on a failed measure and on a missing
+vector, and the bench sets its codes through sources that `alter` reaches. The stress
+check now also fails on a missing record. `make blocks` then ran all 26 block runs clean.
