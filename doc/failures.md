@@ -166,9 +166,10 @@ corner: its `alter` lines for the trim pins errored, so all nine of its operatin
 had been taken at code 0, and the earlier figures for codes 16 and 31 were not what they
 claimed.
 
-Cause: the runner looked for errors in stdout only, and ngspice prints a failed `alter`
-on stderr.
+Cause: the pin level was a vector of the first operating point's plot, which the next
+`op` replaced, so `alter` found no value. The runner looked for errors in stdout only,
+and ngspice prints that one on stderr.
 
 Fix: the runner fails on an error in either stream, on a failed measure and on a missing
-vector, and the bench sets its codes through sources that `alter` reaches. The stress
+vector, and the bench keeps the pin level in a variable, which outlives the plot. The stress
 check now also fails on a missing record. `make blocks` then ran all 26 block runs clean.
