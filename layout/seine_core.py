@@ -198,6 +198,17 @@ def spine_width(net):
     return 2.0 if net in WIDE_NETS else 0.8
 
 
+def pack(nets, start, width_of, space):
+    """Side-by-side tracks from start, one a net; returns them and the next free place."""
+    tracks = {}
+    place = start
+    for net in nets:
+        width = width_of(net)
+        tracks[net] = (place, place + width)
+        place += width + space
+    return tracks, place
+
+
 # Rows, bottom to top
 
 xmno_a, xmno_b = halves("xmno", "n", XMNO, "OUT", "gn", "VSS")
@@ -382,12 +393,7 @@ for kind, ring, devices in ROWS:
         if stub.net not in nets:
             nets.append(stub.net)
     nets.sort(key=lambda net: (net != "OUT", net != rail))
-    tracks = {}
-    y = channel_y
-    for net in nets:
-        width = track_width(net)
-        tracks[net] = (y, y + width)
-        y += width + TRACK_SPACE
+    tracks, y = pack(nets, channel_y, track_width, TRACK_SPACE)
     rows.append({"stubs": row_stubs, "tracks": tracks, "right": tap_x1, "bottom": tap_y, "top": row_top})
     y_base = y + ROW_GAP + TAP_OFFSET + 1.0
 
@@ -400,12 +406,7 @@ spine_nets = [net for net in count if count[net] > 1 or net in PORTS or net in P
 # gp next to the rails, which keep it from OUT (the Miller side of Cc)
 order = sorted(spine_nets, key=lambda net: (net == "OUT", net in ("VDD", "VSS"), net == "gp", net))
 spine_x0 = max(row["right"] for row in rows) + 3.0
-spines = {}
-x = spine_x0
-for net in order:
-    width = spine_width(net)
-    spines[net] = (x, x + width)
-    x += width + SPINE_SPACE
+spines, x = pack(order, spine_x0, spine_width, SPINE_SPACE)
 spine_right = x - SPINE_SPACE
 
 spine_span = {}
