@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift datasheet-data plots clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -54,6 +54,16 @@ rules: layout
 offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
+
+# figures and plots for the datasheet, written to doc/results/datasheet_data.txt and doc/*.png
+datasheet-data: layout
+	$(PYTHON) tools/datasheet_data.py
+	$(MAKE) plots
+
+# plots from the run folders of datasheet-data
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py
 
 # the drawn core, from the kit's PCells
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -51,5 +51,6 @@ let phase_margin_deg = 180 + phase_at_crossover
 let loop_dc_db = loop_db[0]
 let dc_gain_db = ac1.open_loop_db
 print dc_gain_db phase_margin_deg loop_dc_db
+wrdata loop_gain.dat loop_db loop_phase
 .endc
 .end

@@ -38,5 +38,6 @@ let step_15_16_mv = offset_mv[16] - offset_mv[15]
 let offset_code16_mv = offset_mv[16]
 print decode_error trim_range_mv trim_lsb_mv step_15_16_mv offset_code16_mv toward_0 toward_31
 print offset_mv
+wrdata trim_offset.dat offset_mv
 .endc
 .end
