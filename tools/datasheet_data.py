@@ -231,13 +231,14 @@ def offset_section(step, problems):
         return lines + [f"status: samples unread, {error}", ""]
     lines.append(f"status: {len(samples)} samples read")
 
-    def summary(label, values):
+    def summary(label, values, counted=True):
+        above = sum(abs(value) > OFFSET_LIMIT_MV for value in values)
         return [label, f"{statistics.mean(values):+.3f}", f"{statistics.stdev(values):.3f}",
                 f"{min(values):+.3f}", f"{max(values):+.3f}", f"{max(abs(value) for value in values):.3f}",
-                str(sum(abs(value) > OFFSET_LIMIT_MV for value in values))]
+                str(above) if counted else "-"]
 
     rows = [
-        summary("untrimmed, code 16, 27 C", [sample["offset_untrimmed_mv"] for sample in samples]),
+        summary("untrimmed, code 16, 27 C", [sample["offset_untrimmed_mv"] for sample in samples], counted=False),
         summary("trimmed, 27 C", [sample["offset_trimmed_signed_mv"] for sample in samples]),
         summary("trimmed, -40 C", [sample["offset_trimmed_cold_mv"] for sample in samples]),
         summary("trimmed, 105 C", [sample["offset_trimmed_hot_mv"] for sample in samples]),
