@@ -254,7 +254,7 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         return "unknown (git rev-parse failed)"
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=ROOT,
                              capture_output=True, text=True).stdout.splitlines()
     generated = {str(OUTPUT.relative_to(ROOT))}
     changed = [line[3:] for line in changed if line[3:] not in generated and not line[3:].endswith(".png")]
