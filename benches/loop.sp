@@ -50,6 +50,10 @@ meas ac phase_at_crossover find loop_phase at=crossover_hz
 let phase_margin_deg = 180 + phase_at_crossover
 let loop_dc_db = loop_db[0]
 let dc_gain_db = ac1.open_loop_db
-print dc_gain_db phase_margin_deg loop_dc_db
+
+* loop gain at the second and third harmonic of 100 kHz, which divides the stage's harmonics
+meas ac loop_200k_db find loop_db at=200e3
+meas ac loop_300k_db find loop_db at=300e3
+print dc_gain_db phase_margin_deg loop_dc_db loop_200k_db loop_300k_db
 .endc
 .end
