@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift spectra clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -54,6 +54,10 @@ rules: layout
 offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
+
+# model and transistor spectra at 20 and 100 kHz, long FFTs, into doc/results/spectra.txt
+spectra:
+	$(PYTHON) -m seine_drive.spectra
 
 # the drawn core, from the kit's PCells
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

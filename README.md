@@ -251,6 +251,7 @@ make test
 | `make blocks` | block benches at the four corners and the transient stress cases (run B) |
 | `make crossings` | the short benches at the five crossings (run X) |
 | `make offset-drift` | the 30 trimmed samples read again at -40 and 105 C |
+| `make spectra` | model and transistor THD at 20 and 100 kHz on long FFTs, into `doc/results/spectra.txt` |
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
@@ -283,8 +284,8 @@ Planted faults, each a patch that sign-off applies to a copy of the project:
 | `benches/` | the sign-off decks, one a row group |
 | `benches/core/` | the bench of `seine_core` alone |
 | `benches/blocks/` | block benches, run with `tools/spice_corner.py` |
-| `seine_drive/` | measurements, trim procedure, instrument, stress check and bench post-processing |
+| `seine_drive/` | measurements, trim procedure, instrument, stress check, bench post-processing and the behavioural model with its bench |
 | `tests/` | pytest tests and planted faults |
 | `tools/` | block-bench runner, crossings, trim netlist generator, kit rule counts |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | design review table, design failures, layout picture |
+| `doc/` | design review table, design failures, layout picture, long-run results (`doc/results/`) |
