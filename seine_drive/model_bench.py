@@ -50,7 +50,7 @@ xdivider out fb 0 seine_divider
 vprobe fb inn dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e15
 .control
 ac dec 40 1 1g
 alter vprobe acmag=0
@@ -267,8 +267,9 @@ class Runs:
         return self.transient(f"stage_{frequency / 1e3:g}k", STAGE, frequency, 6)
 
     def forward(self, frequency=FREQUENCY):
-        """The stage through the input pair, with the closed loop's drive and common mode."""
-        return self.transient(f"forward_{frequency / 1e3:g}k", FORWARD, frequency, 4)
+        """The stage through the input pair, with the closed loop's drive and common mode. Two periods
+        settle it at 100 kHz and one at 20 kHz."""
+        return self.transient(f"forward_{frequency / 1e3:g}k", FORWARD, frequency, 4 if frequency > 50e3 else 3)
 
     def buffer(self, frequency=FREQUENCY):
         """The whole buffer in its loop, as the thd bench."""
@@ -276,8 +277,8 @@ class Runs:
 
 
 def polynomial_from(time, signal, frequency):
-    """The stage polynomial from a transient, after its first two periods."""
-    harmonics = model.fitted_harmonics(time, signal, frequency, 2 / frequency)
+    """The stage polynomial from the last two periods of a transient."""
+    harmonics = model.fitted_harmonics(time, signal, frequency, time[-1] - 2 / frequency)
     return model.stage_from_harmonics(harmonics, amplitude=abs(harmonics[0]))
 
 
@@ -325,23 +326,34 @@ def evaluate(runs):
         "stage_error_db": abs(max(stage_dbc) - max(block.harmonics_dbc[:2])),
     })
 
-    # the stage as the loop drives it
-    forward = polynomial_from(*runs.forward(), FREQUENCY)
-    forward_dbc = model.stage_harmonics_dbc(forward)
-    figures.update({"forward_hd2_dbc": forward_dbc[0], "forward_hd3_dbc": forward_dbc[1]})
+    # The stage as the loop drives it, at each test frequency. Its harmonics at 20 kHz are not
+    # those at 100 kHz, least of all at the hot corners, so each frequency has its own polynomial.
+    forward = {frequency: polynomial_from(*runs.forward(frequency), frequency)
+               for frequency in (FREQUENCY, SLOW_FREQUENCY)}
+    forward_dbc = {frequency: model.stage_harmonics_dbc(stage) for frequency, stage in forward.items()}
+    figures.update({
+        "forward_hd2_dbc": forward_dbc[FREQUENCY][0],
+        "forward_hd3_dbc": forward_dbc[FREQUENCY][1],
+        "forward_20k_hd2_dbc": forward_dbc[SLOW_FREQUENCY][0],
+        "forward_20k_hd3_dbc": forward_dbc[SLOW_FREQUENCY][1],
+    })
 
     # closed loop, in closed form and in time
-    closed = model.closed_loop_harmonics_dbc(forward_dbc, FREQUENCY, loop)
-    fast, slow = model_spectrum(loop, forward, FREQUENCY), model_spectrum(loop, forward, SLOW_FREQUENCY)
+    closed = {frequency: model.total_dbc(model.closed_loop_harmonics_dbc(forward_dbc[frequency], frequency, loop))
+              for frequency in forward}
+    fast = model_spectrum(loop, forward[FREQUENCY], FREQUENCY)
+    slow = model_spectrum(loop, forward[SLOW_FREQUENCY], SLOW_FREQUENCY)
     figures.update({
         "thd_from_block_db": model.total_dbc(model.closed_loop_harmonics_dbc(stage_dbc, FREQUENCY, loop)),
-        "thd_closed_form_db": model.total_dbc(closed),
+        "thd_closed_form_db": closed[FREQUENCY],
         "thd_model_db": fast.thd_db,
         "hd2_model_dbc": fast.harmonics_dbc[0],
         "hd3_model_dbc": fast.harmonics_dbc[1],
-        "model_check_db": abs(fast.thd_db - model.total_dbc(closed)),
+        "model_check_db": abs(fast.thd_db - closed[FREQUENCY]),
         "sfdr_100k_db": fast.sfdr_db,
+        "thd_20k_closed_form_db": closed[SLOW_FREQUENCY],
         "thd_20k_db": slow.thd_db,
+        "model_check_20k_db": abs(slow.thd_db - closed[SLOW_FREQUENCY]),
         "sfdr_20k_db": slow.sfdr_db,
     })
 
@@ -378,7 +390,7 @@ def main():
             return 1
         print(f"{name} = {value:.6g}")
     print("note: stage term from the stage driven at FOLD_B with Cc in place; the closed loop takes the "
-          "stage driven through the input pair with the loop's common mode")
+          "stage driven through the input pair with the loop's common mode, at 100 and at 20 kHz")
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     print(f"note: CPU time {own.ru_utime + own.ru_stime:.0f} s in Python, "
           f"{children.ru_utime + children.ru_stime:.0f} s in ngspice")

@@ -30,8 +30,8 @@ def corner_figures(corner):
         slow = model_bench.polynomial_from(*runs.forward(model_bench.SLOW_FREQUENCY), model_bench.SLOW_FREQUENCY)
         figures = {
             "model_100k": model_bench.model_spectrum(fit.loop, fast, model_bench.FREQUENCY, POINTS),
-            "model_20k": model_bench.model_spectrum(fit.loop, fast, model_bench.SLOW_FREQUENCY, POINTS),
-            "model_20k_own": model_bench.model_spectrum(fit.loop, slow, model_bench.SLOW_FREQUENCY, POINTS),
+            "model_20k": model_bench.model_spectrum(fit.loop, slow, model_bench.SLOW_FREQUENCY, POINTS),
+            "model_20k_fast": model_bench.model_spectrum(fit.loop, fast, model_bench.SLOW_FREQUENCY, POINTS),
         }
         for frequency, name in ((model_bench.FREQUENCY, "transistors_100k"), (model_bench.SLOW_FREQUENCY, "transistors_20k")):
             figures[name] = measure.thd(*runs.buffer(frequency), frequency, start=2 / frequency)
@@ -54,12 +54,13 @@ def report(results):
         "",
         f"Written by `{COMMAND}` (python3 -m seine_drive.spectra) at commit {commit()}.",
         "Schematic netlists of every block, the kit's corner models. The model's THD and SFDR come from",
-        f"a coherent FFT of {POINTS} points of its time-domain loop. 'own' takes the stage polynomial from",
-        "a 20 kHz run of the forward path instead of the 100 kHz one. The transistors' THD is a plain FFT",
-        "of the whole buffer's transient after two periods, as the thd bench reads it.",
+        f"a coherent FFT of {POINTS} points of its time-domain loop, with the stage polynomial taken from a",
+        "run of the forward path at the same frequency, as the model bench does. The column 'poly 100k'",
+        "runs the loop at 20 kHz with the 100 kHz polynomial instead. The transistors' THD is a plain",
+        "FFT of the whole buffer's transient after two periods, as the thd bench reads it.",
         "",
         "| Corner | Model 100 kHz | SFDR 100 kHz | Transistors 100 kHz | Error 100 kHz "
-        "| Model 20 kHz | Model 20 kHz, own | SFDR 20 kHz | Transistors 20 kHz | Error 20 kHz |",
+        "| Model 20 kHz | SFDR 20 kHz | Transistors 20 kHz | Error 20 kHz | Model 20 kHz, poly 100k |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = []
@@ -68,12 +69,12 @@ def report(results):
             failures.append(f"{corner}: {error}")
             lines.append(f"| {corner} | failed | | | | | | | | |")
             continue
-        fast, slow, own = figures["model_100k"], figures["model_20k"], figures["model_20k_own"]
+        fast, slow, other = figures["model_100k"], figures["model_20k"], figures["model_20k_fast"]
         high, low = figures["transistors_100k"], figures["transistors_20k"]
         lines.append(
             f"| {corner} | {fast.thd_db:.2f} dB | {fast.sfdr_db:.2f} dB | {high.thd_db:.2f} dB "
-            f"| {abs(fast.thd_db - high.thd_db):.2f} dB | {slow.thd_db:.2f} dB | {own.thd_db:.2f} dB "
-            f"| {slow.sfdr_db:.2f} dB | {low.thd_db:.2f} dB | {abs(slow.thd_db - low.thd_db):.2f} dB |")
+            f"| {abs(fast.thd_db - high.thd_db):.2f} dB | {slow.thd_db:.2f} dB | {slow.sfdr_db:.2f} dB "
+            f"| {low.thd_db:.2f} dB | {abs(slow.thd_db - low.thd_db):.2f} dB | {other.thd_db:.2f} dB |")
     lines += ["", "Failures: " + ("none" if not failures else "")] + [f"- {line}" for line in failures]
     return "\n".join(lines) + "\n"
 
