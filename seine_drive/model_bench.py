@@ -163,7 +163,8 @@ rsrc src inp 1k
 * code 16
 xdut vdd 0 inp out vdd 0 0 0 0 seine_drive
 
-.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+* The 1 POhm shunt keeps the schematic divider off ngspice's singular-matrix path at ss_cold.
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control
 save v(out)
 tran {step} {stop} 0 {max_step}
@@ -267,9 +268,8 @@ class Runs:
         return self.transient(f"stage_{frequency / 1e3:g}k", STAGE, frequency, 6)
 
     def forward(self, frequency=FREQUENCY):
-        """The stage through the input pair, with the closed loop's drive and common mode. Two periods
-        settle it at 100 kHz and one at 20 kHz."""
-        return self.transient(f"forward_{frequency / 1e3:g}k", FORWARD, frequency, 4 if frequency > 50e3 else 3)
+        """The stage through the input pair, with the closed loop's drive and common mode, three periods."""
+        return self.transient(f"forward_{frequency / 1e3:g}k", FORWARD, frequency, 3)
 
     def buffer(self, frequency=FREQUENCY):
         """The whole buffer in its loop, as the thd bench."""
