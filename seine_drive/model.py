@@ -190,8 +190,11 @@ def fit_loop(frequency, measured_loop_gain, feedback):
 #
 # The stage, with its Miller loop closed by Cc, is taken as the polynomial
 #   y = x + a2 x^2 + a3 x^3   (x and y in volts about the operating point, a1 = 1)
-# whose HD2 and HD3 at the test amplitude are those of a transient of the stage with Cc in
+# whose HD2 and HD3 at the test amplitude and frequency are those of a transient with Cc in
 # place. For x = X cos(wt), HD2 = a2 X / 2 and HD3 = a3 X^2 / 4 to first order.
+# A DC transfer would leave Cc open and put the harmonics some 30 dB too high. The model
+# bench fits the polynomial twice: to the stage driven at FOLD_B, as the block bench, and to
+# the stage driven through the input pair with the loop's common mode, which the loop divides.
 
 @dataclass
 class Stage:

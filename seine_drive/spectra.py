@@ -48,11 +48,11 @@ def commit():
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(results):
+def report(results, revision):
     lines = [
         "Long spectra of seine-drive at 2 Vpp output with the rated load",
         "",
-        f"Written by `{COMMAND}` (python3 -m seine_drive.spectra) at commit {commit()}.",
+        f"Written by `{COMMAND}` (python3 -m seine_drive.spectra) at commit {revision}.",
         "Schematic netlists of every block, the kit's corner models. The model's THD and SFDR come from",
         f"a coherent FFT of {POINTS} points of its time-domain loop, with the stage polynomial taken from a",
         "run of the forward path at the same frequency, as the model bench does. The column 'poly 100k'",
@@ -80,11 +80,14 @@ def report(results):
 
 
 def main():
+    # the commit as the run starts, since the file is written at its end
+    revision = commit()
+
     # two corners at a time, one ngspice each
     with ProcessPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(corner_figures, CORNERS))
     RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text(report(results))
+    RESULT.write_text(report(results, revision))
     sys.stdout.write(RESULT.read_text())
     return 1 if any(error for _, _, error in results) else 0
 
