@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift datasheet-data plots clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift datasheet-data plots spectra clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -64,6 +64,10 @@ datasheet-data: layout
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py
+
+# model and transistor spectra at 20 and 100 kHz, long FFTs, into doc/results/spectra.txt
+spectra:
+	$(PYTHON) -m seine_drive.spectra
 
 # the drawn core, from the kit's PCells
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
