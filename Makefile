@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift yield clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -54,6 +54,14 @@ rules: layout
 offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
+
+# trim yield at tt, the model over 300 mismatch samples beside the 30 transistor samples;
+# too long for CI, so its result is committed in doc/results/yield.txt
+yield: layout
+	@mkdir -p build/yield
+	signoff sim $(CONFIG) offset --corner tt > build/yield/offset.log 2>&1; status=$$?; \
+	$(PYTHON) -m seine_drive.yield_report build/signoff/seine_drive.sim.offset/spec/offset \
+	  --signoff-status $$status --output doc/results/yield.txt
 
 # the drawn core, from the kit's PCells
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
