@@ -257,3 +257,22 @@ def test_header_without_mismatch_fails(tmp_path):
         glue.mismatch_header(text, 1)
     with pytest.raises(glue.ModelError, match="seed"):
         glue.mismatch_header(fake_kit(tmp_path).replace(".option seed=1 \n", ""), 1)
+
+
+# yield report
+
+def test_transistor_samples_read_and_fail(tmp_path):
+    from seine_drive import yield_report
+
+    for sample, text in ((1, "trim_code = 18\noffset_untrimmed_mv = -1.2959\noffset_trimmed_mv = 0.14113\n"),
+                         (2, "trim_code = 16\noffset_untrimmed_mv = garbled\noffset_trimmed_mv = 0.08\n"),
+                         (3, "error: offset measurement at code 24 failed\n")):
+        (tmp_path / f"tt_sample_{sample}").mkdir()
+        (tmp_path / f"tt_sample_{sample}" / "command.log").write_text(text)
+    results = yield_report.transistor_samples(tmp_path, 4)
+    assert results[1] == {"trim_code": 18, "offset_untrimmed_mv": -1.2959, "offset_trimmed_mv": 0.14113}
+    assert "no number" in results[2]
+    assert "trim_code" in results[3]
+    assert "no command.log" in results[4]
+    lines = yield_report.summary(results, 0.6)
+    assert lines[0] == "  yield: 25.0 % (1 of 4)"
