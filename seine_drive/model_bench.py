@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from seine_drive import measure, model, post
+from seine_drive import model_noise_offset as noise_offset
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -380,7 +381,9 @@ def main():
     try:
         runs = Runs(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
         figures = evaluate(runs)
-    except (BenchError, model.ModelError, measure.MeasurementError) as error:
+        figures.update(noise_offset.run(Path(environment("SIGNOFF_DIR")) / "noise_offset", environment("SIGNOFF_HEADER"),
+                                        environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDD"))))
+    except (BenchError, model.ModelError, noise_offset.ModelError, measure.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
