@@ -161,8 +161,8 @@ crossings, and the plan for the drawing and the model.
      - serious
      - The model takes the stage's harmonics with Cc in place, and its stage term is held
        to the block bench within 1 dB.
-     - the behavioural model, which is not built yet (pending
-       ``seine_drive:spec:model_thd_agreement``)
+     - ``model`` bench (``stage_error_db``, row ``model_stage_agreement`` at 1 dB, and
+       ``model_thd_agreement``), ``tests/test_model.py`` (pure cubic with a known HD3)
    * - R16
      - Once the core has its layout key, a fault patched into its netlist reaches no
        simulation, and an rppd's length is compared by LVS.
@@ -175,6 +175,12 @@ crossings, and the plan for the drawing and the model.
      - The stage harmonics divided by 1 + T(k f) predict THD 5 dB above the transistors
        at ss_cold.
      - moderate
-     - The source of the gap is traced before the model is trusted.
-     - the behavioural model, which is not built yet (pending ``fault_circuit_model`` and
-       ``seine_drive:spec:model_thd_agreement``)
+     - The loop bench prints |T| at 200 and 300 kHz at every corner. On the present
+       circuit, the stage driven at FOLD_B and divided by 1 + T(k f) misses the transistors
+       by 1.0 to 3.5 dB. Driving FOLD_B alone leaves out the mirror path (2.3 dB of HD2 at
+       ss_cold), and the input pair's 0.5 V common-mode swing adds 3.3 dB of HD2 at
+       ff_hot. The model's closed loop therefore takes the stage driven through the input
+       pair with the loop's common mode, which comes within 0.5 dB of the transistors at
+       every corner; the FOLD_B drive serves only as the stage term.
+     - ``loop`` bench (``loop_200k_db``, ``loop_300k_db``), ``model`` bench
+       (``thd_from_block_db`` beside ``thd_model_db``), row ``model_thd_agreement``
