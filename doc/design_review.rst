@@ -96,19 +96,20 @@ or run that covers the finding today; where that part is not built yet, the item
      - moderate
      - CI booked at 11 minutes for faults. The second circuit fault is aimed at the short
        ``nulling`` bench.
-     - planted faults ``dropped_rz_digit`` (layout, fails ``rz_above_inverse_gm2``) and
-       ``swapped_divider_digits`` (fails ``function_typical``); pending
-       ``fault_circuit_model``
+     - planted faults ``dropped_rz_digit`` (layout, fails ``rz_above_inverse_gm2``),
+       ``swapped_divider_digits`` (fails ``function_typical``) and
+       ``doubled_trim_reference`` (moves the model's trim step and yield, fails
+       ``trim_step``)
    * - S1
      - Offset and THD error are signed, and their rows have only a max. A sample that the
        trim leaves at -2 mV prints -2 and passes a 0.6 mV max. A model at -80 dB against
        transistors at -62 dB prints -18 dB and passes a 3 dB max.
      - serious
      - ``offset_trimmed_mv`` is printed as a magnitude and ``offset_untrimmed_mv`` keeps
-       its sign for the sigma. ``thd_error_db`` will be the magnitude of model minus
-       transistors when the model is built.
-     - ``tests/test_post.py`` (a -2 mV residual prints 2); pending
-       ``seine_drive:spec:model_thd_agreement``
+       its sign for the sigma. ``thd_error_db`` is the magnitude of model minus
+       transistors.
+     - ``tests/test_post.py`` (a -2 mV residual prints 2), ``tests/test_model.py`` (a
+       model at -80 dB against transistors at -62 dB reads 18)
 
 Findings R11 to R17 concern the first cut as built, run at the corners and the
 crossings, and the plan for the drawing and the model.
