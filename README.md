@@ -46,6 +46,8 @@ xmno row. The pairs, the mirror and the sinks are interdigitated ABBA with dummi
 row ends. Rz and Cc sit at the right, at the end of the gp track. Ports and the probed
 nets gp, gn and m are labelled on metal in the top cell.
 
+The datasheet, with every row, its condition, source and run, is `doc/datasheet.md`.
+
 ## Results
 
 Figures are the worst over the four corners unless a corner is named. The runs:
@@ -76,15 +78,48 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 | Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | 10.61 mV | tt |
 | Mean trim step | 0.55 to 0.75 mV | 0.707 mV | 0.707 mV | tt |
 | PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.5 dB | tt |
-| Model against transistors, THD at 100 kHz | 3 dB max | not built | | |
-| THD at 20 kHz (stretch) | -70 dB max | not built | | |
+| Model against transistors, THD at 100 kHz | 3 dB max | | 0.22 dB | ss_hot |
+| Model stage term against the stage bench | 1 dB max | | 0.75 dB | ff_hot |
+| THD at 20 kHz (stretch), model | -70 dB max | | -92.6 dB | ff_hot |
 
-The restart and THD floor rows are the project's own, beside the specification's. The
+The restart, THD floor and model stage rows are the project's own, beside the
+specification's. The model rows come from the model bench, whose own runs use the
+extracted core; run S does not run it. The
 restart bench holds both mirror gates off and the start-up node `kick` at VSS with bench
 switches, with the supply up from the start, and lets go at 1 us. At ff_hot the operating
 point of that held state converges only through ngspice's transient fallback, which
 sign-off notes. The offset figures of runs A and S differ because the extracted core has
 its own mismatch draw. Both were measured on the same 30 seeds.
+
+### Behavioural model
+
+`seine_drive/model.py` holds the equations and `seine_drive/model_bench.py` fits them to
+runs that it makes itself at the corner it is given, on the extracted core. The loop gain
+is T(f) = beta(f) A(f), with A(f) a dominant pole, the output pole and a zero, and beta(f)
+the divider into the input pair's capacitance, fitted to an AC run of the opened loop
+within 0.03 dB rms. The output stage is a polynomial whose HD2 and HD3 are those of a
+transient with Cc in place, so its Miller loop is closed. Each harmonic leaves the loop
+divided by |1 + T(k f)|, and a time-domain run of the fitted loop with the polynomial in
+it, on a coherent FFT of 2^16 points, gives THD and SFDR.
+
+| Corner | THD 100 kHz, model | THD 100 kHz, transistors | Difference | THD 20 kHz, model | \|T\| at 200 kHz |
+|---|---|---|---|---|---|
+| tt | -89.65 dB | -89.75 dB | 0.10 dB | -104.1 dB | 30.8 dB |
+| ss_cold | -90.01 dB | -90.02 dB | 0.01 dB | -106.0 dB | 29.7 dB |
+| ff_hot | -86.90 dB | -87.12 dB | 0.22 dB | -92.6 dB | 32.2 dB |
+| ss_hot | -90.12 dB | -90.34 dB | 0.22 dB | -98.7 dB | 32.2 dB |
+
+The stage driven at FOLD_B alone, as the block bench drives it, misses the closed loop by
+1 to 3.5 dB: it leaves out the mirror path and the input pair's common-mode swing. The
+model therefore takes its closed-loop polynomial from the stage driven through the input
+pair with the loop's common mode, at each test frequency, and keeps the FOLD_B drive as
+its stage term, which matches the block-bench reading within 0.75 dB. The same bench gives
+the input noise density (57.2 nV/rtHz at 10 kHz at tt, the divider 6.7 % of the power),
+the offset sigma over 60 mismatch seeds (1.74 mV at tt), the trim step from the bit
+currents, and the trim yield of the production procedure run against a model instrument
+(100 % at every corner). `make spectra` and `make yield` run the long versions
+(`doc/results/spectra.txt`, `doc/results/yield.txt`), and `doc/datasheet.md` gives the
+rest.
 
 ### Offset over temperature
 
@@ -252,6 +287,9 @@ make test
 | `make crossings` | the short benches at the five crossings (run X) |
 | `make offset-drift` | the 30 trimmed samples read again at -40 and 105 C |
 | `make spectra` | model and transistor THD at 20 and 100 kHz on long FFTs, into `doc/results/spectra.txt` |
+| `make yield` | the model's trim yield over 300 mismatch samples beside the 30 transistor samples, into `doc/results/yield.txt` |
+| `make datasheet-data` | the datasheet's extra figures into `doc/results/datasheet_data.txt`, then `make plots` |
+| `make plots` | the datasheet's PNGs from the run folders |
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
@@ -264,8 +302,10 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 part of the project. Its last line decides, and only `SIGNOFF PASS` is signed off.
 `signoff/seine_core.toml` signs off the drawn core alone (DRC, LVS, extraction and the
 output-stage row) and ends in `SIGNOFF PASS`. `signoff/seine_drive.toml` signs off the
-buffer and ends in `SIGNOFF OPEN`: every row that is not met or not built is in
-`signoff/pending` with its reason, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+buffer, with the model, and ends in `SIGNOFF PASS` too: every row of the specification
+is built and met, and `signoff/pending` is empty. CI fails on any other verdict than
+`SIGNOFF PASS` or `SIGNOFF OPEN`, so a row once met fails it when missed, and a row that
+is not met or not built would have to stand in `signoff/pending` with its reason.
 
 Planted faults, each a patch that sign-off applies to a copy of the project:
 
@@ -274,6 +314,12 @@ Planted faults, each a patch that sign-off applies to a copy of the project:
 | `wrong_bracket` | a min written as max in the trim procedure | `offset_trimmed` |
 | `dropped_rz_digit` | Rz drawn 0.4 um long instead of 2.4 um, in the layout script | `rz_above_inverse_gm2` on the extraction, and LVS of `seine_core` |
 | `swapped_divider_digits` | one divider segment 4.9 um long instead of 9.4 um | `function_typical` |
+| `doubled_trim_reference` | the IB_TRIM sink with four fingers instead of two | `trim_step`; the model's trim step and yield move |
+
+With `doubled_trim_reference` applied, the trim bench reads a step of 1.415 mV against
+0.707 mV (the row asks 0.55 to 0.75), and at tt the model's trim step goes from 0.707 to
+1.415 mV and its trim yield from 100 % to 83.6 %, the largest residual from 0.36 to
+0.72 mV (the model bench on a patched copy).
 
 ## Files
 
@@ -288,4 +334,4 @@ Planted faults, each a patch that sign-off applies to a copy of the project:
 | `tests/` | pytest tests and planted faults |
 | `tools/` | block-bench runner, crossings, trim netlist generator, kit rule counts |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | design review table, design failures, layout picture, long-run results (`doc/results/`) |
+| `doc/` | datasheet, design review table, design failures, plots, long-run results (`doc/results/`) |

@@ -62,7 +62,7 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.0 | -104.1 | -92.6 | dB | model | A |
 | Model against transistors, THD | 100 kHz | 3 max | 0.01 | 0.10 | 0.22 | dB | model | A |
 | Settling to 0.1 % | 1 V output step | 1000 max | 111 | 151 | 189 | ns | extracted | A |
-| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.45 sigma | | mV | extracted | A |
+| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.45 (sigma) | | mV | extracted | A |
 | Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.004 | | 0.345 | mV | extracted | A |
 | Trim range, shorter side from code 16 | 27 C, 3.3 V | 10 min | | 10.61 | | mV | extracted | A |
 | Trim step, mean | 27 C, 3.3 V | 0.55 to 0.75 | | 0.707 | | mV | extracted | A |

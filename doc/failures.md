@@ -173,3 +173,42 @@ and ngspice prints that one on stderr.
 Fix: the runner fails on an error in either stream, on a failed measure and on a missing
 vector, and the bench keeps the pin level in a variable, which outlives the plot. The stress
 check now also fails on a missing record. `make blocks` then ran all 26 block runs clean.
+
+## Model missed the transistors by up to 3.5 dB with the block bench's stage
+
+The first closed-loop prediction took the stage harmonics of the block bench, the stage
+driven at FOLD_B with the DC servo on FOLD_A, and divided them by |1 + T(k f)|. It missed
+the transistors' THD by 1.0 dB at tt, 3.0 dB at ss_cold, 3.5 dB at ff_hot and 1.8 dB at
+ss_hot.
+
+Cause: in the amplifier the pair drives both folding nodes, so the mirror path carries
+signal, and the pair's inputs swing 0.5 V in common mode. Leaving out the mirror path was
+worth 2.3 dB of HD2 at ss_cold, and the common-mode swing 3.3 dB of HD2 and 5.4 dB of HD3
+at ff_hot. The block bench's frozen servo also let OUT drift 1 to 4 mV, which a plain
+FFT leaks near -75 dBc and which moved its HD3 by 6.5 dB at ff_hot.
+
+Fix: the model's closed loop takes the stage driven through the input pair with the
+loop's common mode, and fits the drift together with the harmonics. The FOLD_B drive
+stays as the stage term, held to the block bench within 1 dB. The model bench then
+agrees with the transistors within 0.22 dB at every corner.
+
+## 20 kHz model THD off by up to 9 dB
+
+The first long-spectrum run reused the 100 kHz polynomial at 20 kHz and missed the
+transistors by 8.9 dB at ff_hot and 5.8 dB at ss_hot.
+
+Cause: the forward path's HD2 is not flat in frequency. At ff_hot it is -47.4 dBc at
+20 kHz against -55.4 dBc at 100 kHz.
+
+Fix: the model bench runs the forward path at each test frequency and fits a polynomial
+to each. `make spectra` then agrees within 0.05 to 0.77 dB at 20 kHz.
+
+## Doubled tail as the model fault did not solve
+
+The first choice of circuit fault for the model, the input pair's tail mirror with eight
+units instead of four, gave no operating point in the trim bench, so the trim step row
+read "not measured" instead of missed. With 40 uA a side the pair matches the 40 uA
+folding sinks and the folded branch starves.
+
+Fix: the fault is the IB_TRIM sink with four fingers instead of two, which doubles the
+trim step and fails `trim_step` cleanly while moving the model's trim step and yield.
