@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from seine_drive import measure, model, post
+from seine_drive.bench import environment
 from seine_drive import model_noise_offset as noise_offset
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -201,8 +202,8 @@ def run_deck(folder, name, template, **fields):
     output = folder / f"{name}.dat"
     output.unlink(missing_ok=True)
     deck.write_text(template.format(output=output, **fields))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    variables = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=variables, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     found = spice_corner.problems(done.stdout, done.stderr)
     if done.returncode != 0:
@@ -367,13 +368,6 @@ def evaluate(runs):
         "thd_error_db": model.thd_error_db(fast.thd_db, transistors.thd_db),
     })
     return figures
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"error: {name} is not set; this bench runs under signoff")
-    return value
 
 
 def main():

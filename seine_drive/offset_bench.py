@@ -1,10 +1,10 @@
 """Offset before and after the production trim, on one mismatch sample of the whole buffer."""
 
-import os
 import sys
 from pathlib import Path
 
 from seine_drive import instrument, trim
+from seine_drive.bench import environment
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,13 +45,6 @@ def figures(result):
         "offset_untrimmed_mv": result.untrimmed_mv,
         "offset_trimmed_mv": abs(result.offset_mv),
     }
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"error: {name} is not set; this bench runs under signoff")
-    return value
 
 
 def main():
