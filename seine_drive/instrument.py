@@ -116,5 +116,13 @@ def osdi_commands(kit_root):
     return [f"osdi '{path}'" for path in files]
 
 
+def spiceinit(folder, source_path=None):
+    """The .spiceinit of a batch run in folder: one thread, the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + osdi_commands(kit_root())
+    if source_path is not None:
+        lines.append(f"setcs sourcepath = ( $sourcepath '{source_path}' )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 def kit_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")

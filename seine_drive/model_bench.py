@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seine_drive import measure, model, post
+from seine_drive import instrument, measure, model, post
 from seine_drive.bench import environment
 from seine_drive import model_noise_offset as noise_offset
 
@@ -187,15 +187,6 @@ def timing(frequency, periods):
                 stop=f"{periods / frequency * 1e6:g}u")
 
 
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    osdi = sorted(kit.glob("*.osdi"))
-    if not osdi:
-        raise BenchError(f"no compiled kit models in {kit}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run_deck(folder, name, template, **fields):
     """Writes and runs one deck in batch mode. Any ngspice error voids the bench."""
     deck = folder / f"{name}.sp"
@@ -252,7 +243,7 @@ class Runs:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder).resolve()
         self.fields = dict(header=header, netlist=netlist, top=ROOT / "netlist/seine_drive.spice")
-        spiceinit(self.folder)
+        instrument.spiceinit(self.folder)
 
     def transient(self, name, template, frequency, periods):
         path = run_deck(self.folder, name, template, **self.fields, **timing(frequency, periods))
@@ -377,7 +368,8 @@ def main():
         figures = evaluate(runs)
         figures.update(noise_offset.run(Path(environment("SIGNOFF_DIR")) / "noise_offset", environment("SIGNOFF_HEADER"),
                                         environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VDD"))))
-    except (BenchError, model.ModelError, noise_offset.ModelError, measure.MeasurementError, ValueError) as error:
+    except (BenchError, instrument.SpiceError, model.ModelError, noise_offset.ModelError, measure.MeasurementError,
+            ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

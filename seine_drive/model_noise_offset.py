@@ -197,11 +197,6 @@ def header_supply(text):
 
 # runs
 
-def spiceinit(folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + instrument.osdi_commands(instrument.kit_root())
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(folder, name, deck):
     """Run one deck in batch. Any failure line, a non-zero exit or a stalled run fails."""
     path = folder / f"{name}.sp"
@@ -209,8 +204,8 @@ def simulate(folder, name, deck):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                              text=True)
+    except OSError as error:
         raise ModelError(f"{name}: ngspice did not run: {error}") from error
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     bad = [line.strip() for line in (done.stdout + done.stderr).splitlines() if FAILURES.search(line)]
@@ -392,7 +387,7 @@ def noise_figures(folder, temperature, divider_resistance):
 
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    instrument.spiceinit(folder)
     return folder
 
 

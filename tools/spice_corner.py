@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/seine_drive.limits.toml"
 CROSSINGS = ROOT / "tools/crossings.toml"
 
+sys.path.insert(0, str(ROOT))
+from seine_drive import instrument  # noqa: E402
+
 # ngspice goes on after most of these and still exits 0, so its output is read line by line
 FAILURES = [
     re.compile(r"Error|ERROR|error:"),
@@ -65,11 +68,7 @@ def header(corner, seed=None):
 
 
 def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    instrument.spiceinit(folder, source_path=ROOT)
 
 
 def problems(stdout, stderr):
