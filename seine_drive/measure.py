@@ -1,7 +1,9 @@
 """THD, settling and start-up figures from transient waveforms."""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -156,3 +158,55 @@ def thd_floor(time, signal, fine_time, fine_signal, frequency, harmonics=9, star
         raise MeasurementError(f"no fundamental at {frequency:g} Hz")
     residue = np.sqrt(np.sum(np.abs(difference[bins]) ** 2))
     return float(20 * np.log10(max(residue, 1e-300) / fundamental))
+
+
+def read_raw(path, plot=None):
+    """Every vector of an ngspice ASCII raw file that holds one real plot, as arrays over its
+    points, keyed by the lower-case name as written (v(out), i(@...), time)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    text = path.read_text(errors="replace")
+    if text.count("Plotname:") != 1:
+        raise MeasurementError(f"{path.name} holds {text.count('Plotname:')} plots, one is read")
+    parts = re.split(r"(?m)^Variables:[ \t]*$", text, maxsplit=1)
+    if len(parts) != 2:
+        raise MeasurementError(f"{path.name} has no variable list")
+    header, body = parts
+    fields = dict(line.partition(":")[::2] for line in header.splitlines() if ":" in line)
+    fields = {key.strip(): value.strip() for key, value in fields.items()}
+    if plot is not None and fields.get("Plotname") != plot:
+        raise MeasurementError(f"{path.name} holds the plot '{fields.get('Plotname')}', '{plot}' expected")
+    if "complex" in fields.get("Flags", ""):
+        raise MeasurementError(f"{path.name} holds complex data, real expected")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path.name} has no readable size: {error}") from error
+
+    parts = re.split(r"(?m)^Values:[ \t]*$", body, maxsplit=1)
+    listing, values = parts if len(parts) == 2 else (body, "")
+    lines = [line for line in listing.splitlines() if line.strip()]
+    if len(parts) != 2 or len(lines) != count:
+        raise MeasurementError(f"{path.name}: {len(lines)} variables listed, {count} expected")
+    names = []
+    for index, line in enumerate(lines):
+        # ngspice separates the fields by tabs, and a noise vector's name can hold spaces
+        parts = [part.strip() for part in line.strip().split("\t")] if "\t" in line.strip() else line.split()
+        if len(parts) < 2 or parts[0] != str(index):
+            raise MeasurementError(f"{path.name}: unreadable variable line '{line.strip()}'")
+        names.append(parts[1].lower())
+
+    words = values.split()
+    if points < 1 or len(words) != points * (count + 1):
+        raise MeasurementError(f"{path.name}: {len(words)} values, {points * (count + 1)} expected")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: a value is garbled: {error}") from error
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasurementError(f"{path.name}: the points are out of order")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path.name} holds a value that is not finite")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from seine_drive import instrument, model
+from seine_drive import instrument, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "netlist/seine_drive.spice"
@@ -215,54 +215,12 @@ def simulate(folder, name, deck):
 
 def read_raw(path, plot):
     """An ASCII raw file of the named plot as a list of points, each a dict of vector name to value."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path.name} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    fields = {}
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            start = number + 1
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
-    else:
-        raise ModelError(f"{path.name} has no variable list")
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError) as error:
-        raise ModelError(f"{path.name} has no readable size: {error}") from error
-    if fields.get("Plotname") != plot:
-        raise ModelError(f"{path.name} holds the plot '{fields.get('Plotname')}', '{plot}' expected")
-    if "complex" in fields.get("Flags", ""):
-        raise ModelError(f"{path.name} holds complex data, real expected")
-
-    names = []
-    for line in lines[start:start + count]:
-        parts = line.split("\t")
-        if len(parts) < 3 or not parts[1].strip().isdigit():
-            raise ModelError(f"{path.name}: unreadable variable line '{line}'")
-        names.append(parts[2].strip().lower())
-    if len(names) != count or start + count >= len(lines) or lines[start + count].strip() != "Values:":
-        raise ModelError(f"{path.name}: the variable list is cut short")
-
-    tokens = " ".join(lines[start + count + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ModelError(f"{path.name}: {len(tokens)} values, {points * (count + 1)} expected")
-    table = []
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        try:
-            if int(row[0]) != point:
-                raise ValueError(f"point {row[0]} out of order")
-            values = [float(value) for value in row[1:]]
-        except ValueError as error:
-            raise ModelError(f"{path.name}: point {point} is garbled: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise ModelError(f"{path.name}: point {point} is not finite")
-        table.append(dict(zip(names, values)))
-    return table
+        vectors = measure.read_raw(path, plot)
+    except measure.MeasurementError as error:
+        raise ModelError(str(error)) from error
+    points = len(next(iter(vectors.values())))
+    return [{name: float(values[point]) for name, values in vectors.items()} for point in range(points)]
 
 
 def vector(point, name, source):

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from seine_drive import measure
 from seine_drive.measure import MeasurementError
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
@@ -105,31 +106,14 @@ def buffer_devices():
 
 
 def read_raw(path):
-    """Every vector of an ngspice ASCII raw file (an operating point or a transient), as arrays
-    over its points; v(...) is dropped from node and device-parameter names."""
-    text = Path(path).read_text()
-    if text.count("Plotname:") != 1:
-        raise MeasurementError(f"{path} holds {text.count('Plotname:')} plots, one is read")
-    if re.search(r"^Flags:.*complex", text, re.M):
-        raise MeasurementError(f"{path} is complex, node voltages must be real")
-    match = re.search(r"No\. Points:\s*(\d+).*?Variables:\n(.*?)\nValues:\n(.*)", text, re.S)
-    if not match:
-        raise MeasurementError(f"{path} is not an ASCII raw file")
-    points = int(match.group(1))
-    names = [line.split()[1].lower() for line in match.group(2).splitlines() if line.strip()]
-    words = match.group(3).split()
-    if points < 1 or len(words) != points * (len(names) + 1):
-        raise MeasurementError(f"{path} has {len(words)} numbers for {points} points of {len(names)} variables")
-    try:
-        table = np.array(words, dtype=float).reshape(points, len(names) + 1)[:, 1:]
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {error}") from error
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    vectors = {"0": np.zeros(points), "gnd": np.zeros(points)}
-    for index, name in enumerate(names):
-        vectors[name[2:-1] if name.startswith("v(") else name] = table[:, index]
-    return vectors
+    """Every vector of an ASCII raw file as arrays over its points; v(...) is dropped from node
+    and device-parameter names, and 0 and gnd read 0 V."""
+    vectors = measure.read_raw(path)
+    points = len(next(iter(vectors.values())))
+    named = {"0": np.zeros(points), "gnd": np.zeros(points)}
+    for name, values in vectors.items():
+        named[name[2:-1] if name.startswith("v(") else name] = values
+    return named
 
 
 def terminal_voltages(devices, vectors):

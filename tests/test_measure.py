@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from seine_drive import measure
 from seine_drive.measure import MeasurementError, settle_time, startup_time, thd, worst_settle
 
 FREQUENCY = 100e3
@@ -142,3 +143,20 @@ def test_thd_bad_window(frequency, stop):
     time = np.linspace(0, stop, 2001)
     with pytest.raises(MeasurementError):
         thd(time, np.sin(2 * math.pi * FREQUENCY * time), frequency)
+
+
+def test_raw_reader_keeps_names_with_spaces_and_refuses_disorder(tmp_path):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", "No. Variables: 2",
+             "No. Points: 2", "Variables:", "\t0\tfrequency\tfrequency", "\t1\tonoise_r1 thermal noise\tnoise",
+             "Values:", " 0\t1.0e3", "\t4.0e-18", " 1\t1.0e4", "\t5.0e-18"]
+    path = tmp_path / "noise.raw"
+    path.write_text("\n".join(lines) + "\n")
+    vectors = measure.read_raw(path, "Noise Spectral Density Curves")
+    assert list(vectors) == ["frequency", "onoise_r1 thermal noise"]
+    assert vectors["onoise_r1 thermal noise"].tolist() == [4.0e-18, 5.0e-18]
+
+    with pytest.raises(measure.MeasurementError):
+        measure.read_raw(path, "Operating Point")
+    path.write_text("\n".join(lines).replace(" 1\t1.0e4", " 0\t1.0e4") + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_raw(path)
