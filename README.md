@@ -293,7 +293,7 @@ make test
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone with an empty HOME it took 395 s of wall time on 8 cores, with the planted
+clean clone with an empty HOME it took 383 s of wall time on 8 cores, with the planted
 faults included.
 
 ## Sign-off
