@@ -40,5 +40,12 @@ save v(out) v(inp) v(xdut.xbias.ref_res) v(xdut.xbias.kick)
 tran 10n 40u 0 10n
 print v(xdut.xbias.ref_res)[0] v(xdut.xbias.kick)[0] v(out)[0]
 wrdata startup.dat v(out) v(inp) v(xdut.xbias.ref_res)
+
+* At ff_hot and ss_hot the held state's operating point converges only through ngspice's
+* transient fallback. The same release 4 us later must give the same figure, which shows
+* that the held state has settled by the release and the fallback leaves no trace in it.
+alter @vhold[pwl] = [ 0 1 5u 1 5.001u 0 ]
+tran 10n 44u 0 10n
+wrdata startup_late.dat v(out) v(inp) v(xdut.xbias.ref_res)
 .endc
 .end

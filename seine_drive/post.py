@@ -140,9 +140,34 @@ def startup(folder):
     return {"startup_us": result * 1e6}
 
 
+# the later release of the restart bench
+LATE_RELEASE_S = 4e-6
+
+
 def restart(folder):
-    """The startup measurement, timed from the release of the held reference."""
-    return {"restart_us": value for value in startup(folder).values()}
+    """The startup measurement, timed from the release of the held reference, for both releases,
+    with the held state just before the first release."""
+    printed = read_printed(folder / "startup_op.txt")
+    figures = {"restart_us": value for value in startup(folder).values()}
+    if not figures:
+        return {}
+    time, (out, inp, reference) = read_table(folder / "startup_late.dat", 3)
+    late = measure.startup_time(time, out, 2 * inp, printed["ramp_end"] + LATE_RELEASE_S, 10e-3,
+                                reference, 0.8 * printed["ref_nominal"])
+    if late is None:
+        raise measure.MeasurementError("the reference never reached 80 % of its nominal level after the later release")
+
+    time, (out, inp, reference) = read_table(folder / "startup.dat", 3)
+    held = (time > printed["ramp_end"] - 0.2e-6) & (time < printed["ramp_end"])
+    if not held.any():
+        raise measure.MeasurementError("no samples in the held state before the release")
+    figures.update({
+        "restart_late_us": late * 1e6,
+        "restart_shift_us": late * 1e6 - figures["restart_us"],
+        "held_reference": float(np.max(reference[held])) / printed["ref_nominal"],
+        "held_out_error_mv": float(np.mean(out[held] - 2 * inp[held])) * 1e3,
+    })
+    return figures
 
 
 def output_stage(folder):
