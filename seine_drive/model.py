@@ -197,9 +197,10 @@ def fit_loop(frequency, measured_loop_gain, feedback):
 #   y = x + a2 x^2 + a3 x^3   (x and y in volts about the operating point, a1 = 1)
 # whose HD2 and HD3 at the test amplitude and frequency are those of a transient with Cc in
 # place. For x = X cos(wt), HD2 = a2 X / 2 and HD3 = a3 X^2 / 4 to first order.
-# A DC transfer would leave Cc open and put the harmonics some 30 dB too high. The model
-# bench fits the polynomial twice: to the stage driven at FOLD_B, as the block bench, and to
-# the stage driven through the input pair with the loop's common mode, which the loop divides.
+# A DC transfer leaves Cc open, so its harmonics are the output pair's alone and must still be
+# divided by the Miller loop. The model bench fits the polynomial to the stage driven at FOLD_B,
+# as the block bench, and to the stage driven through the input pair with the loop's common
+# mode, which the loop divides; the DC transfer shows how much of the stage is the pair's.
 
 @dataclass
 class Stage:
@@ -218,6 +219,33 @@ def stage_from_harmonics(harmonics, amplitude):
     signs = [1.0 if math.cos(np.angle(harmonics[k - 1]) - k * fundamental_phase) >= 0 else -1.0 for k in (2, 3)]
     hd2, hd3 = abs(harmonics[1]) / abs(harmonics[0]), abs(harmonics[2]) / abs(harmonics[0])
     return Stage(a2=signs[0] * 2 * hd2 / amplitude, a3=signs[1] * 4 * hd3 / amplitude**2, amplitude=amplitude)
+
+
+def stage_from_transfer(gate, out, centre, amplitude=1.0):
+    """The output pair's polynomial, in volts at OUT, from a DC transfer of OUT against the PMOS
+    gate, fitted as a cubic over the points within 5 % beyond +-amplitude of OUT's centre level."""
+    gate, out = (np.asarray(values, dtype=float) for values in (gate, out))
+    if gate.ndim != 1 or gate.shape != out.shape or not (np.all(np.isfinite(gate)) and np.all(np.isfinite(out))):
+        raise ModelError("the transfer needs two finite records of equal length")
+    middle = int(np.argmin(np.abs(out - centre)))
+    x, y = gate - gate[middle], out - out[middle]
+    keep = np.abs(y) <= 1.05 * amplitude
+    if keep.sum() < 20 or y[keep].min() > -0.95 * amplitude or y[keep].max() < 0.95 * amplitude:
+        raise ModelError(f"the transfer does not cover +-{amplitude:g} V at OUT with 20 points or more")
+    _, b1, b2, b3 = np.polynomial.polynomial.polyfit(x[keep], y[keep], 3)
+    return Stage(a2=b2 / b1**2, a3=b3 / b1**3, amplitude=amplitude)
+
+
+def local_loop_gain(drive_ratio, inject_ratio):
+    """The Miller loop around the output pair, from v(out) / v(gp) with the stage driven at its
+    input and v(gp) / v(out) with a current driven into OUT, so that Cc and the gate's own
+    capacitance divide as they do in the loop."""
+    return -np.asarray(drive_ratio) * np.asarray(inject_ratio)
+
+
+def miller_closed_harmonics_dbc(stage_dbc, local_at_harmonics):
+    """The output pair's own harmonics, each divided by the Miller loop at its frequency."""
+    return [value - db(abs(1 + local)) for value, local in zip(stage_dbc, local_at_harmonics)]
 
 
 def polynomial(stage, x):

@@ -110,6 +110,55 @@ wrdata {output} v(out)
 .end
 """
 
+TRANSFER = """* model transfer: the output stage of the block bench at DC, and its Miller loop in AC
+.include {header}
+.include {netlist}
+""" + BLOCKS + """
+* bias and a balanced input pair
+xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
+vtrim    vdd ib_trim 0
+vin      inp 0 0.75
+xinput   vdd 0 ib_input inp inp fold_a fold_b seine_input
+xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xdivider out fb 0 seine_divider
+
+* drive at FOLD_B, a test current into OUT, and the servo's current once frozen
+isig fold_b 0 dc 0 ac 0
+iinject 0 out dc 0 ac 0
+ifrozen fold_a 0 dc 0
+
+* DC servo onto FOLD_A, as in the stage deck
+eservo deviation 0 out mid 1000
+rservo deviation hold 1meg
+cservo hold 0 1
+bservo fold_a 0 i = 5u * tanh(v(hold))
+
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
+.control
+* The servo centres OUT in the first operating point, then its current is frozen, because
+* the DC sweep would otherwise see the servo cancel the drive.
+op
+let servo = 5u * tanh(v(hold))
+alter ifrozen dc = $&servo
+alter eservo gain = 0
+
+* 1 V at OUT takes 0.3 nA at FOLD_B at ss_cold and 14 nA at ff_hot, where leakage loads the gates
+dc isig -30n 30n 5p
+wrdata {output} v(xcore.gp) v(out)
+
+alter isig acmag = 1
+ac dec 40 10k 10meg
+let drive_ratio = v(out) / v(xcore.gp)
+wrdata {drive} drive_ratio
+alter isig acmag = 0
+alter iinject acmag = 1
+ac dec 40 10k 10meg
+let inject_ratio = v(xcore.gp) / v(out)
+wrdata {inject} inject_ratio
+.endc
+.end
+"""
+
 FORWARD = """* model forward: the loop opened at INN, driven through the input pair as the closed loop drives it
 .include {header}
 .include {netlist}
@@ -223,6 +272,19 @@ def read_loop(path):
     return data[:, 0], loop_gain, model.feedback_network(out, fb, inn, probe)
 
 
+def read_complex(path):
+    """Frequency and one complex vector from a wrdata file of scale, real and imaginary columns."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is not a numeric table: {error}") from error
+    if data.shape[1] != 3 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} has shape {data.shape} or non-finite values, 3 finite columns expected")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def read_transient(path, stop):
     time, (signal,) = post.read_table(path, 1)
     if abs(time[-1] - stop) > 1e-3 * stop:
@@ -235,6 +297,14 @@ def magnitude_db(frequency, values, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise BenchError(f"{at:g} Hz is outside the AC run")
     return float(np.interp(math.log10(at), np.log10(frequency), 20 * np.log10(np.abs(values))))
+
+
+def complex_at(frequency, values, at):
+    """A complex AC record at one frequency, interpolated on log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:g} Hz is outside the AC run")
+    where = np.log10(frequency)
+    return complex(np.interp(math.log10(at), where, values.real), np.interp(math.log10(at), where, values.imag))
 
 
 class Runs:
@@ -259,6 +329,19 @@ class Runs:
     def stage(self, frequency=FREQUENCY):
         """The output-stage block bench: the stage driven at FOLD_B with Cc, six periods."""
         return self.transient(f"stage_{frequency / 1e3:g}k", STAGE, frequency, 6)
+
+    def transfer(self):
+        """The stage's DC transfer against its PMOS gate, and its Miller loop against frequency."""
+        paths = {name: self.folder / f"transfer_{name}.dat" for name in ("drive", "inject")}
+        for path in paths.values():
+            path.unlink(missing_ok=True)
+        transfer = run_deck(self.folder, "transfer", TRANSFER, **self.fields, **paths)
+        _, (gate, out) = post.read_table(transfer, 2)
+        frequency, drive = read_complex(paths["drive"])
+        inject_frequency, inject = read_complex(paths["inject"])
+        if not np.allclose(frequency, inject_frequency):
+            raise BenchError("the two AC runs of the transfer deck have different frequencies")
+        return gate, out, frequency, model.local_loop_gain(drive, inject)
 
     def forward(self, frequency=FREQUENCY):
         """The stage through the input pair, with the closed loop's drive and common mode, three periods."""
@@ -305,8 +388,8 @@ def evaluate(runs):
     loop = fit.loop
     figures = loop_figures(frequency, measured, fit)
 
-    # Stage term against the block bench's own reading of the same run, a plain FFT of the
-    # last four periods. The term itself fits the drift of the frozen servo with the harmonics.
+    # Stage term against a plain FFT of the last four periods of the same run, which checks
+    # the harmonic fit (it takes the frozen servo's drift out) and nothing else.
     time, signal = runs.stage()
     stage = polynomial_from(time, signal, FREQUENCY)
     stage_dbc = model.stage_harmonics_dbc(stage)
@@ -316,7 +399,24 @@ def evaluate(runs):
         "stage_hd3_dbc": stage_dbc[1],
         "block_hd2_dbc": block.harmonics_dbc[0],
         "block_hd3_dbc": block.harmonics_dbc[1],
-        "stage_error_db": abs(max(stage_dbc) - max(block.harmonics_dbc[:2])),
+        "stage_estimator_error_db": abs(max(stage_dbc) - max(block.harmonics_dbc[:2])),
+    })
+
+    # The output pair's own DC transfer around 1.5 V, where the stage deck's servo holds OUT,
+    # divided by the Miller loop at each harmonic, predicts what the pair alone adds to the
+    # stage transient. The gap is made on the gate side.
+    gate, out, local_frequency, local = runs.transfer()
+    pair_dbc = model.stage_harmonics_dbc(model.stage_from_transfer(gate, out, centre=1.5))
+    local_at = [complex_at(local_frequency, local, k * FREQUENCY) for k in (2, 3)]
+    pair_closed_dbc = model.miller_closed_harmonics_dbc(pair_dbc, local_at)
+    figures.update({
+        "pair_hd2_dbc": pair_dbc[0],
+        "pair_hd3_dbc": pair_dbc[1],
+        "miller_loop_200k_db": model.db(abs(local_at[0])),
+        "miller_loop_300k_db": model.db(abs(local_at[1])),
+        "pair_closed_hd2_dbc": pair_closed_dbc[0],
+        "pair_closed_hd3_dbc": pair_closed_dbc[1],
+        "stage_above_pair_hd2_db": block.harmonics_dbc[0] - pair_closed_dbc[0],
     })
 
     # The stage as the loop drives it, at each test frequency. Its harmonics at 20 kHz are not
@@ -378,8 +478,9 @@ def main():
             print(f"error: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
-    print("note: stage term from the stage driven at FOLD_B with Cc in place; the closed loop takes the "
-          "stage driven through the input pair with the loop's common mode, at 100 and at 20 kHz")
+    print("note: stage term from the stage driven at FOLD_B with Cc in place, checked against an FFT of the same "
+          "run; the closed loop takes the stage driven through the input pair with the loop's common mode, "
+          "at 100 and at 20 kHz")
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     print(f"note: CPU time {own.ru_utime + own.ru_stime:.0f} s in Python, "
           f"{children.ru_utime + children.ru_stime:.0f} s in ngspice")

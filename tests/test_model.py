@@ -180,3 +180,50 @@ def test_bench_needs_signoff():
     done = subprocess.run([sys.executable, "-m", "seine_drive.model_bench"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# Output pair from its DC transfer
+
+def test_transfer_of_a_known_pair_gives_its_polynomial():
+    # OUT = -30 x + 20 x^2 - 300 x^3 around 1.5 V, so a2 = 20 / 900 and a3 = 300 / 27000
+    gate = 2.55 + np.linspace(-0.05, 0.06, 2201)
+    x = gate - gate[1000]
+    out = 1.5 - 30 * x + 20 * x**2 - 300 * x**3
+    stage = model.stage_from_transfer(gate, out, centre=1.5)
+    assert stage.a2 == pytest.approx(20 / 900, rel=1e-6)
+    assert stage.a3 == pytest.approx(300 / 27000, rel=1e-6)
+    assert stage.amplitude == 1.0
+
+
+def test_transfer_short_of_the_swing_fails():
+    gate = np.linspace(2.5, 2.6, 101)
+    with pytest.raises(model.ModelError):
+        model.stage_from_transfer(gate, 1.5 - 10 * (gate - 2.55), centre=1.5)
+    with pytest.raises(model.ModelError):
+        model.stage_from_transfer(gate, np.full(101, np.nan), centre=1.5)
+
+
+def test_miller_loop_divides_each_harmonic_by_its_own_loop():
+    # gain of -30 from gate to OUT, Cc over Cc plus the gate's capacitance 0.6
+    local = model.local_loop_gain([-30.0, -30.0 + 3j], [0.6, 0.6])
+    assert local[0] == pytest.approx(18.0)
+    closed = model.miller_closed_harmonics_dbc([-50.0, -60.0], [18.0, 9.0])
+    assert closed == pytest.approx([-50.0 - 20 * np.log10(19.0), -80.0])
+
+
+def test_complex_record_at_a_frequency():
+    frequency = np.array([1e4, 1e5, 1e6])
+    values = np.array([10 + 0j, 10 + 10j, 0 + 10j])
+    assert model_bench.complex_at(frequency, values, 1e5) == 10 + 10j
+    assert model_bench.complex_at(frequency, values, 10**5.5) == pytest.approx(5 + 10j)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.complex_at(frequency, values, 2e6)
+
+
+def test_garbled_complex_record_fails(tmp_path):
+    path = tmp_path / "drive.dat"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_complex(path)
+    path.write_text("\n".join("1 2" for _ in range(20)) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_complex(path)
