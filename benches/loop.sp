@@ -1,8 +1,11 @@
 * loop: open-loop gain and phase margin of the gain-of-2 loop at one output level
 
+* capacitance beside the rated load, zero in sign-off, swept by the load-margin record
+.param cextra=0
+
 vsup vdd 0 {vdd}
 
-* input at half the wanted output, through 1 kOhm
+* input at half the wanted output, through 1 kOhm, at AC ground
 vsrc src 0 dc {vout/2} ac 0
 rsrc src inp 1k
 
@@ -19,29 +22,27 @@ iprobe 0 inn dc 0 ac 0
 
 * rated load
 rload out mid 10k
-cload out mid 20p
+cload out mid {20p + cextra}
 vmid mid 0 1.5
 
 .option method=gear reltol=1e-4
 .control
-* open-loop gain from the error voltage, at 1 Hz
-alter vprobe acmag=0
-alter vsrc acmag=1
-ac lin 1 1 1
-let open_loop_db = db(v(out) / (v(inp) - v(inn)))
-
 * voltage injection
-alter vsrc acmag=0
-alter vprobe acmag=1
 ac dec 40 1 1g
 * current injection
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1 1g
 
+* A_d from the voltage injection at 1 Hz. With INP at AC ground this reads A_d - A_cm/2, while
+* the closed loop's OUT / (INP - INN) reads (2 A_d + A_cm) / (2 - A_cm). log10 of the real
+* part voids the run if the amplifier inverts the wrong way.
+let open_loop = -ac1.v(out) / ac1.v(inn)
+let dc_gain_db = 20 * log10(real(open_loop[0]))
+
 * return ratios combined after Middlebrook
-let return_v = -ac2.v(fb) / ac2.v(inn)
-let return_i = -ac3.i(vprobe) / (1 + ac3.i(vprobe))
+let return_v = -ac1.v(fb) / ac1.v(inn)
+let return_i = -ac2.i(vprobe) / (1 + ac2.i(vprobe))
 let loop_gain = (return_v * return_i - 1) / (return_v + return_i + 2)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
@@ -49,7 +50,6 @@ meas ac crossover_hz when loop_db=0 fall=1
 meas ac phase_at_crossover find loop_phase at=crossover_hz
 let phase_margin_deg = 180 + phase_at_crossover
 let loop_dc_db = loop_db[0]
-let dc_gain_db = ac1.open_loop_db
 
 * loop gain at the second and third harmonic of 100 kHz, which divides the stage's harmonics
 meas ac loop_200k_db find loop_db at=200e3

@@ -58,52 +58,74 @@ def settle(folder):
     return {"settle_ns": result.worst * 1e9, "settle_rise_ns": result.rise * 1e9, "settle_fall_ns": result.fall * 1e9}
 
 
-def nulling_fit(frequency, gate_p, gate_n, node, out):
-    """Rz times the output-stage gm (gmp + gmn) from the small-signal voltages of both output
-    gates, the Rz-Cc node and OUT, in closed loop.
+# output levels of the nulling bench in tenths of a volt, and those where Rz is read
+NULLING_LEVELS = range(5, 26)
+RZ_LEVELS = (5, 15, 25)
 
-    The Rz-Cc branch gives Rz Cc exactly, (gate_p - node) = jw Rz Cc (node - out). KCL at OUT,
-    gmp gate_p + gmn gate_n + (G + jwC) out = jw Cc (node - out), fixes the conductances only
-    relative to Cc, since every admittance at OUT can scale together without moving a voltage.
-    So the fit solves for gmp / Cc, gmn / Cc, G / Cc and C / Cc, and Rz Cc times their sum is
-    Rz (gmp + gmn). G and C take the load, the divider and the devices' own gds and junctions."""
-    frequency, gate_p, gate_n, node, out = (np.asarray(array) for array in (frequency, gate_p, gate_n, node, out))
-    shape = frequency.shape
-    if frequency.ndim != 1 or frequency.size < 3 or any(array.shape != shape for array in (gate_p, gate_n, node, out)):
-        raise measure.MeasurementError("nulling fit needs at least 3 frequencies and equal-length records")
-    if not all(np.all(np.isfinite(array)) for array in (frequency, gate_p, gate_n, node, out)):
-        raise measure.MeasurementError("nulling fit input is not finite")
-    w = 2j * np.pi * frequency
-    rz_cc = float(np.mean(((gate_p - node) / (w * (node - out))).real))
 
-    columns = np.stack([gate_p, gate_n, out, w * out], axis=1)
-    scale = np.abs(columns).max(axis=0)
-    if not np.all(scale > 0):
-        raise measure.MeasurementError("a nulling fit record is all zero")
-    columns = columns / scale
-    target = w * (node - out)
-    matrix = np.concatenate([columns.real, columns.imag])
-    vector = np.concatenate([target.real, target.imag])
-    solution, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
-    residual = float(np.linalg.norm(matrix @ solution - vector) / np.linalg.norm(vector))
-    solution = solution / scale
-    return rz_cc * float(solution[0] + solution[1]), residual
+def nulling_levels(folder):
+    """OUT's DC level at each input of the sweep, which must be twice the input."""
+    inputs, (outputs,) = read_table(folder / "nulling_levels", 1)
+    if inputs.size != len(NULLING_LEVELS):
+        raise measure.MeasurementError(f"nulling_levels has {inputs.size} points, {len(NULLING_LEVELS)} expected")
+    for tenths, source, level in zip(NULLING_LEVELS, inputs, outputs):
+        if abs(source - tenths / 20) > 1e-6:
+            raise measure.MeasurementError(f"nulling_levels has an input of {source:g} V where {tenths / 20:g} V belongs")
+        # a loop that lets OUT go leaves the stage at another operating point
+        if not abs(level - tenths / 10) < 0.05:
+            raise measure.MeasurementError(f"OUT sits at {level:.4g} V instead of {tenths / 10:.1f} V")
+
+
+def nulling_resistance(folder):
+    values = []
+    for tenths in RZ_LEVELS:
+        _, (rz,) = read_table(folder / f"nulling_rz_{tenths:02d}", 1)
+        if rz.size != 1 or not np.isfinite(rz[0]):
+            raise measure.MeasurementError(f"nulling_rz_{tenths:02d} holds no single finite Rz")
+        values.append(float(rz[0]))
+    return values
+
+
+def nulling_gm2(path):
+    """gm2 and the quadrature share of the current into the short at one output level."""
+    _, columns = read_table(path, 10)
+    gate, gate_n, node, out, short = (columns[2 * k] + 1j * columns[2 * k + 1] for k in range(5))
+    if gate.size != 1 or not all(np.isfinite(value[0]) for value in (gate, gate_n, node, out, short)):
+        raise measure.MeasurementError(f"{path.name} holds no single finite AC point")
+    gate, gate_n, out, short = gate[0], gate_n[0], out[0], short[0]
+    if not abs(out) < 1e-3 * abs(gate):
+        raise measure.MeasurementError(f"{path.name}: OUT moves by {abs(out / gate):.3g} of gp, so it is not held")
+
+    # gp rising takes current out of OUT, into the short
+    admittance = short / gate
+    gm2 = -admittance.real
+    return gm2, abs(admittance.imag / admittance.real), abs(gate_n / gate)
 
 
 def nulling(folder):
-    figures = {}
-    for step in range(1, 6):
-        frequency, columns = read_table(folder / f"nulling_{step}", 8)
-        gate_p, gate_n, node, out = (columns[2 * k] + 1j * columns[2 * k + 1] for k in range(4))
+    """Rz from the extraction times gm2 at each level, the smallest Rz of three levels for all."""
+    nulling_levels(folder)
+    resistors = nulling_resistance(folder)
+    rz = min(resistors)
 
-        # above 3 MHz the gates' own poles enter, which the fit does not model
-        band = (frequency >= 1e4) & (frequency <= 3e6)
-        product, residual = nulling_fit(frequency[band], gate_p[band], gate_n[band], node[band], out[band])
-        if residual > 1e-3:
-            raise measure.MeasurementError(f"nulling fit at output level {step * 0.5:.1f} V leaves {residual:.2%} unexplained")
-        figures[f"rz_gm2_{step * 5:02d}"] = product
-    figures["rz_gm2_min"] = min(figures.values())
-    return figures
+    rows = []
+    for tenths in NULLING_LEVELS:
+        gm2, quadrature, follow = nulling_gm2(folder / f"nulling_{tenths:02d}")
+        rows.append((tenths / 10, gm2, rz * gm2, quadrature, follow))
+    table = ["out_v  gm2_ms  rz_gm2  quadrature  gn_over_gp"]
+    table += [f"{level:.1f}  {gm2 * 1e3:.4f}  {product:.4f}  {quadrature:.2e}  {follow:.4f}"
+              for level, gm2, product, quadrature, follow in rows]
+    (folder / "nulling_table.txt").write_text("\n".join(table) + "\n")
+
+    level, gm2, product, _, _ = min(rows, key=lambda row: row[2])
+    return {
+        "rz_gm2_min": product,
+        "rz_gm2_min_out_v": level,
+        "gm2_min_ms": gm2 * 1e3,
+        "rz_ohm": rz,
+        "rz_spread_ohm": max(resistors) - rz,
+        "quadrature_share": max(row[3] for row in rows),
+    }
 
 
 def read_printed(path):

@@ -6,49 +6,6 @@ from seine_drive.offset_bench import figures
 from seine_drive.trim import TrimResult
 
 
-def stage(frequency, rz=400.0, cc=3e-12, gmp=2.5e-3, gmn=2.0e-3, load=170e-6, cload=20e-12):
-    """Node voltages of a Miller-compensated output stage driven at its gate by a unit current,
-    with the NMOS gate following the PMOS gate through a 0.8 ratio and a 1 MHz lag."""
-    w = 2j * np.pi * frequency
-    coupling = 0.8 / (1 + w / (2 * np.pi * 1e6))
-    branch = 1 / (rz + 1 / (w * cc))
-    gate_p = np.empty(frequency.shape, complex)
-    out = np.empty(frequency.shape, complex)
-    for k, (wk, yk, ck) in enumerate(zip(w, branch, coupling)):
-        # gate: 1 = branch (vx - vo); out: branch (vx - vo) = gm vx + (G + jwC) vo
-        matrix = np.array([[yk, -yk], [-yk + gmp + gmn * ck, yk + load + wk * cload]])
-        gate_p[k], out[k] = np.linalg.solve(matrix, [1, 0])
-    node = out + (gate_p - out) / (1 + w * rz * cc)
-    return gate_p, coupling * gate_p, node, out
-
-
-def test_nulling_fit_known_stage():
-    frequency = np.logspace(4, 6.5, 26)
-    for rz, gmn in ((400.0, 2.0e-3), (200.0, 1.0e-3)):
-        product, residual = post.nulling_fit(frequency, *stage(frequency, rz=rz, gmn=gmn))
-        assert product == pytest.approx(rz * (2.5e-3 + gmn), rel=1e-4)
-        assert residual < 1e-6
-
-
-def test_nulling_fit_sees_swapped_nodes():
-    frequency = np.logspace(4, 6.5, 26)
-    gate_p, gate_n, node, out = stage(frequency)
-    product, _ = post.nulling_fit(frequency, node, gate_n, gate_p, out)
-    assert abs(product - 1.8) > 0.5
-
-
-def test_nulling_fit_rejects_bad_records():
-    frequency = np.logspace(4, 6, 10)
-    gate_p, gate_n, node, out = stage(frequency)
-    with pytest.raises(measure.MeasurementError):
-        post.nulling_fit(frequency[:2], gate_p[:2], gate_n[:2], node[:2], out[:2])
-    with pytest.raises(measure.MeasurementError):
-        post.nulling_fit(frequency, gate_p[:-1], gate_n, node, out)
-    gate_p[3] = np.nan
-    with pytest.raises(measure.MeasurementError):
-        post.nulling_fit(frequency, gate_p, gate_n, node, out)
-
-
 def test_thd_floor_sees_the_difference_only():
     time = np.linspace(0, 60e-6, 6001)
     fine_time = np.linspace(0, 60e-6, 12001)
@@ -106,25 +63,90 @@ def test_trimmed_offset_is_a_magnitude():
     assert printed["offset_untrimmed_mv"] == -9.5
 
 
-def write_levels(folder, resistors):
-    frequency = np.logspace(4, 6.5, 26)
-    for step, rz in enumerate(resistors, start=1):
+LEVELS = [tenths / 10 for tenths in range(5, 26)]
+
+
+def write_nulling(folder, gm2, resistors=(345.0, 345.0, 345.0), held=1e-6, outputs=None):
+    """Run files of the nulling bench for a stage of gm2[k] at LEVELS[k], with Cc of 1.5 pF."""
+    outputs = LEVELS if outputs is None else outputs
+    np.savetxt(folder / "nulling_levels", np.stack([np.array(LEVELS) / 2, outputs], axis=1))
+    for tenths, rz in zip((5, 15, 25), resistors):
+        np.savetxt(folder / f"nulling_rz_{tenths:02d}", [[0.0, rz]])
+    for level, gm in zip(LEVELS, gm2):
+        gate = -4000 + 2000j
+        short = -gm * gate + 2j * np.pi * 1e3 * 1.5e-12 * gate
         columns = []
-        for voltage in stage(frequency, rz=rz):
-            columns += [frequency, voltage.real, frequency, voltage.imag]
-        np.savetxt(folder / f"nulling_{step}", np.stack(columns, axis=1))
+        for value in (gate, 0.8 * gate, gate, held * gate, short):
+            columns += [1e3, value.real, 1e3, value.imag]
+        np.savetxt(folder / f"nulling_{round(level * 10):02d}", [columns])
 
 
-@pytest.mark.parametrize("resistors, level", [((200, 300, 400, 500, 600), "05"), ((600, 500, 400, 300, 200), "25")])
-def test_nulling_takes_the_smallest_level(tmp_path, resistors, level):
-    write_levels(tmp_path, resistors)
+RISING = [5e-3 + 1e-4 * k for k in range(21)]
+
+
+@pytest.mark.parametrize("gm2, level", [(RISING, 0.5), (RISING[::-1], 2.5)])
+def test_nulling_takes_the_smallest_level(tmp_path, gm2, level):
+    write_nulling(tmp_path, gm2)
     figures = post.nulling(tmp_path)
-    assert figures["rz_gm2_min"] == pytest.approx(200 * 4.5e-3, rel=1e-4)
-    assert figures[f"rz_gm2_{level}"] == figures["rz_gm2_min"]
+    assert figures["gm2_min_ms"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["rz_gm2_min"] == pytest.approx(345 * 5e-3, rel=1e-6)
+    assert figures["rz_gm2_min_out_v"] == level
+    assert figures["quadrature_share"] == pytest.approx(2 * np.pi * 1e3 * 1.5e-12 / 5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("resistors", [(300.0, 350.0, 400.0), (400.0, 350.0, 300.0)])
+def test_nulling_takes_the_smallest_rz(tmp_path, resistors):
+    write_nulling(tmp_path, RISING, resistors)
+    figures = post.nulling(tmp_path)
+    assert figures["rz_ohm"] == 300.0
+    assert figures["rz_spread_ohm"] == 100.0
+    assert figures["rz_gm2_min"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_nulling_reads_a_gate_of_the_wrong_sign_as_negative(tmp_path):
+    write_nulling(tmp_path, [-gm for gm in RISING])
+    assert post.nulling(tmp_path)["rz_gm2_min"] < 0
 
 
 def test_nulling_needs_every_level(tmp_path):
-    write_levels(tmp_path, (400, 400, 400, 400))
+    write_nulling(tmp_path, RISING)
+    (tmp_path / "nulling_13").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["nulling_07", "nulling_rz_15", "nulling_levels"])
+def test_nulling_rejects_a_garbled_file(tmp_path, name):
+    write_nulling(tmp_path, RISING)
+    (tmp_path / name).write_text("1e3 nan-ish 1e3\n")
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+def test_nulling_rejects_a_missing_rz(tmp_path):
+    write_nulling(tmp_path, RISING)
+    (tmp_path / "nulling_rz_25").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+def test_nulling_rejects_an_output_that_is_not_held(tmp_path):
+    write_nulling(tmp_path, RISING, held=0.05)
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+def test_nulling_rejects_an_output_off_its_level(tmp_path):
+    outputs = list(LEVELS)
+    outputs[20] = 2.9
+    write_nulling(tmp_path, RISING, outputs=outputs)
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+def test_nulling_rejects_a_non_finite_point(tmp_path):
+    write_nulling(tmp_path, RISING)
+    (tmp_path / "nulling_09").write_text(" ".join(["1e3", "nan"] * 10) + "\n")
     with pytest.raises(measure.MeasurementError):
         post.nulling(tmp_path)
 
