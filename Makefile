@@ -8,7 +8,7 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
 
-.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift datasheet-data plots spectra yield clean
+.PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift load-margin datasheet-data plots spectra yield clean
 
 # the whole circuit, every bench at the typical corner
 typical: layout
@@ -54,6 +54,11 @@ rules: layout
 offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
+
+# phase margin with 100 pF beside the rated load and the largest load for 45 degrees, at every corner,
+# written to doc/results/load_margin.txt
+load-margin: layout
+	$(PYTHON) tools/load_margin.py
 
 # figures and plots for the datasheet, written to doc/results/datasheet_data.txt and doc/*.png
 datasheet-data: layout
