@@ -63,7 +63,7 @@ NULLING_LEVELS = range(5, 26)
 RZ_LEVELS = (5, 15, 25)
 
 
-def nulling_levels(folder):
+def nulling_output_levels(folder):
     """OUT's DC level at each input of the sweep, which must be twice the input."""
     inputs, (outputs,) = read_table(folder / "nulling_levels", 1)
     if inputs.size != len(NULLING_LEVELS):
@@ -99,12 +99,15 @@ def nulling_gm2(path):
     # gp rising takes current out of OUT, into the short
     admittance = short / gate
     gm2 = -admittance.real
-    return gm2, abs(admittance.imag / admittance.real), abs(gate_n / gate)
+    quadrature = abs(admittance.imag / admittance.real)
+    if not quadrature < 1e-2:
+        raise measure.MeasurementError(f"{path.name}: the current into the short is {quadrature:.3g} out of phase with gp")
+    return gm2, quadrature, abs(gate_n / gate)
 
 
 def nulling(folder):
     """Rz from the extraction times gm2 at each level, the smallest Rz of three levels for all."""
-    nulling_levels(folder)
+    nulling_output_levels(folder)
     resistors = nulling_resistance(folder)
     rz = min(resistors)
 

@@ -66,15 +66,15 @@ def test_trimmed_offset_is_a_magnitude():
 LEVELS = [tenths / 10 for tenths in range(5, 26)]
 
 
-def write_nulling(folder, gm2, resistors=(345.0, 345.0, 345.0), held=1e-6, outputs=None):
-    """Run files of the nulling bench for a stage of gm2[k] at LEVELS[k], with Cc of 1.5 pF."""
+def write_nulling(folder, gm2, resistors=(345.0, 345.0, 345.0), held=1e-6, outputs=None, cc=1.5e-12):
+    """Run files of the nulling bench for a stage of gm2[k] at LEVELS[k]."""
     outputs = LEVELS if outputs is None else outputs
     np.savetxt(folder / "nulling_levels", np.stack([np.array(LEVELS) / 2, outputs], axis=1))
     for tenths, rz in zip((5, 15, 25), resistors):
         np.savetxt(folder / f"nulling_rz_{tenths:02d}", [[0.0, rz]])
     for level, gm in zip(LEVELS, gm2):
         gate = -4000 + 2000j
-        short = -gm * gate + 2j * np.pi * 1e3 * 1.5e-12 * gate
+        short = -gm * gate + 2j * np.pi * 1e3 * cc * gate
         columns = []
         for value in (gate, 0.8 * gate, gate, held * gate, short):
             columns += [1e3, value.real, 1e3, value.imag]
@@ -132,6 +132,13 @@ def test_nulling_rejects_a_missing_rz(tmp_path):
 
 def test_nulling_rejects_an_output_that_is_not_held(tmp_path):
     write_nulling(tmp_path, RISING, held=0.05)
+    with pytest.raises(measure.MeasurementError):
+        post.nulling(tmp_path)
+
+
+def test_nulling_rejects_a_short_current_out_of_phase(tmp_path):
+    # 10 nF of Miller capacitance carries 1.3 % of the current at 1 kHz
+    write_nulling(tmp_path, RISING, cc=1e-8)
     with pytest.raises(measure.MeasurementError):
         post.nulling(tmp_path)
 
