@@ -27,7 +27,7 @@ dc vsrc 0.25 1.25 0.05
 wrdata nulling_levels v(out)
 
 * Rz from the extraction at three levels. At DC Cc is open and m hangs on Rz alone,
-* so the resistance between m and gp is Rz. tf saves nothing under a save list.
+* so the resistance between m and gp is Rz. tf saves nothing under a save list, hence delete all.
 delete all
 foreach tenths 05 15 25
   let level = $tenths / 20
@@ -38,7 +38,8 @@ foreach tenths 05 15 25
 end
 
 * gm2 as the current into the short per volt at gp, with gn following through the pair.
-* At 1 kHz Cc carries about 2e-6 of that current, in quadrature, which the real part drops.
+* At 1 kHz Cc carries about 2e-6 of that current, in quadrature, so the real part drops it.
+* The post script prints the whole quadrature share, gn's lag and the gate-drain capacitance included.
 save v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.xcore.m) v(out) i(vshort)
 foreach tenths 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let level = $tenths / 20
