@@ -32,11 +32,11 @@ or run that covers the finding today; where that part is not built yet, the item
      - A nulling bench that reads the Rz instance and the output devices' gm fails once
        the core is extracted, because devices are renumbered.
      - serious
-     - The ``nulling`` bench reads only the two output gates, the Rz-Cc node and OUT.
-       Rz Cc comes from the branch voltages, and the output-stage gm relative to Cc from
-       a fit of KCL at OUT, so no device or instance name is used.
-     - ``nulling`` bench on the extracted core, ``tests/test_post.py``, planted layout
-       fault ``dropped_rz_digit``
+     - The ``nulling`` bench reads only labelled nets: Rz between m and gp from a DC
+       transfer-function run, and gm2 from the current into an AC short at OUT per volt
+       at gp (R19), so no device or instance name is used.
+     - ``nulling`` bench on the extracted core, ``tests/test_nulling_bench.py``, planted
+       layout fault ``dropped_rz_digit``
    * - R3
      - A search that reads only the sign stops on either side of zero. With a 0.66 mV step
        about 10 % of samples end above 0.6 mV and a 30-sample run fails 95 % of the time.
@@ -162,8 +162,9 @@ crossings, and the plan for the drawing and the model.
      - serious
      - The model takes the stage's harmonics with Cc in place, and its stage term is held
        to the block bench within 1 dB.
-     - ``model`` bench (``stage_error_db``, row ``model_stage_agreement`` at 1 dB, and
-       ``model_thd_agreement``), ``tests/test_model.py`` (pure cubic with a known HD3)
+     - ``model`` bench (``stage_estimator_error_db``, row ``model_stage_estimator`` at
+       1 dB, and ``model_thd_agreement``), ``tests/test_model.py`` (pure cubic with a
+       known HD3)
    * - R16
      - Once the core has its layout key, a fault patched into its netlist reaches no
        simulation, and an rppd's length is compared by LVS.
@@ -185,3 +186,65 @@ crossings, and the plan for the drawing and the model.
        every corner; the FOLD_B drive serves only as the stage term.
      - ``loop`` bench (``loop_200k_db``, ``loop_300k_db``), ``model`` bench
        (``thd_from_block_db`` beside ``thd_model_db``), row ``model_thd_agreement``
+
+Findings R18 to R26 concern the drawn core, its extraction and the way each figure is
+made, read from the GDS, the extraction and the sign-off report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - The loop bench read OUT / (INP - INN) with the loop closed, which is
+       (2 A_d + A_cm) / (2 - A_cm): 121.1 dB at ss_cold and 0.5 V out where A_d is
+       106.1 dB.
+     - serious
+     - ``dc_gain_db`` is -v(OUT) / v(INN) at 1 Hz from the voltage injection with INP at
+       AC ground, which reads A_d - A_cm / 2, and its real part, so an amplifier of the
+       wrong sign voids the run.
+     - ``tests/test_loop_bench.py``: the bench's own deck around an ideal amplifier with
+       A_d = 1e5 and A_cm = 1.5 reads 100.0 dB (the old ratio 112.0 dB), and a two-pole
+       loop with a 60 degree margin computed by hand reads it within 0.5 degrees
+   * - R19
+     - Rz gm2 came from a least-squares split of gmp and gmn with condition numbers of
+       1e4 to 3e6, 39 % low to 47 % high against the devices.
+     - serious
+     - No fit. OUT is held at each of 21 levels (0.5 to 2.5 V in 0.1 V steps) by a 1 F
+       short, gm2 is the real part of the short's current per volt at gp at 1 kHz, and
+       Rz is the DC resistance between m and gp of the extraction, from ngspice's
+       transfer-function analysis, so a wrongly drawn Rz moves the row.
+     - ``nulling`` bench, ``tests/test_nulling_bench.py`` (an ideal transconductor and
+       resistor read right within 1 %), planted layout fault ``dropped_rz_digit``
+   * - R20
+     - The stage agreement row compared the model's stage term with an FFT of the same
+       transient, so it could show only the fit's own error.
+     - moderate
+     - The row is now ``model_stage_estimator`` and says that it checks the harmonic
+       estimator. A stage term from frequency-independent runs was tried: the output
+       pair's DC transfer against gp, divided by the Miller loop measured at 200 and
+       300 kHz, falls 13 to 32 dB below the stage transient's HD2 at the four corners
+       and meets its HD3 within 2 dB only at ss_hot. The stage's HD2 is therefore made at
+       the gate side and not by the pair's transfer, so that route cannot stand as a stage
+       model. The model bench prints it beside the transient (``pair_closed_hd2_dbc``,
+       ``stage_above_pair_hd2_db``).
+     - ``model`` bench, row ``model_stage_estimator``, ``tests/test_model.py``
+   * - R22
+     - Dropping the division by 2 in the instrument's offset reading left every test
+       passing, and no test fed it a failed operating point.
+     - moderate
+     - Tests with a fake ngspice library behind the real session class.
+     - ``tests/test_instrument.py``: OUT = 1.5012 V at INP = 0.75 V reads +0.6 mV and
+       1.4988 V reads -0.6 mV, a failed ``op`` and a missing or NaN vector raise
+   * - R26
+     - Halving Cc raised PSRR but the margin with heavy loads fell, and no document gave
+       it.
+     - moderate
+     - Recorded, not mended in this round: with 100 pF beside the rated load the margin
+       is 40.0 to 49.4 degrees, and 45 degrees holds up to 71 pF at the hot corners and
+       94 pF at tt. Restoring it is later work, with a row of its own.
+     - ``make load-margin``, ``doc/results/load_margin.txt``
