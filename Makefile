@@ -45,7 +45,7 @@ blocks:
 crossings: layout
 	$(PYTHON) tools/crossings.py
 
-# LU.b and wide-metal spacing of the kit on the drawn core
+# LU.b, substrate ties of wells, channels and rppd bodies, and wide-metal spacing on the drawn core
 rules: layout
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) tools/kit_rules.py build/gds/seine_core.gds --cell seine_core

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance and wide-metal spacing of IHP SG13G2, counted on a drawn GDS."""
+"""Latch-up tie distances and wide-metal spacing of IHP SG13G2, counted on a drawn GDS."""
 
 import argparse
 import math
@@ -11,18 +11,23 @@ import klayout.db as db
 # GDS layer and datatype, as in the kit's KLayout rule deck
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "nSD": (7, 0),
     "nSD:block": (7, 21),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
+    "RES": (24, 0),
     "IND": (27, 0),
+    "SalBlock": (28, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "PWell": (46, 0),
     "PWell:block": (46, 21),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "TopMetal2": (134, 0),
 }
 
@@ -30,7 +35,7 @@ LAYERS = {
 TIE_REACH_UM = 20.0
 
 # The tie neighbourhood is a polygon inscribed in the 20 um circle, so it falls short of
-# the circle by at most 6 nm and a borderline N+ corner is flagged rather than missed.
+# the circle by at most 6 nm and a borderline corner is flagged rather than missed.
 CIRCLE_POINTS = 128
 
 # (rule, layer, minimum space, line wider than, parallel run above), all in um.
@@ -91,6 +96,18 @@ def circle(radius, points=CIRCLE_POINTS):
                        for step in range(points)])
 
 
+def substrate(shapes):
+    """PWell and its ties, as derived in the SG13G2 Layout Rules, section 4.2."""
+    extent = db.Region(shapes.cell.bbox())
+    pwell = (extent - (shapes.region("NWell") + shapes.region("PWell:block"))) + shapes.region("PWell")
+    ties = (shapes.region("Activ") & shapes.region("pSD") & pwell).merged()
+    return pwell, ties
+
+
+def tie_reach(shapes, ties):
+    return ties.minkowski_sum(circle(shapes.dbu(TIE_REACH_UM))).merged()
+
+
 def lu_b(shapes):
     """Parts of N+ active in PWell that lie beyond 20 um of every substrate tie.
 
@@ -101,18 +118,52 @@ def lu_b(shapes):
     if not shapes.has("Activ"):
         raise Unmeasurable("LU.b: no Activ shapes")
     extent = db.Region(shapes.cell.bbox())
-
-    # derived layers (SG13G2 Layout Rules, section 4.2)
-    pwell = (extent - (shapes.region("NWell") + shapes.region("PWell:block"))) + shapes.region("PWell")
+    pwell, ties = substrate(shapes)
     nsd = (extent - (shapes.region("pSD") + shapes.region("nSD:block"))) + shapes.region("nSD")
-    activ = shapes.region("Activ")
-    n_active = (activ & nsd & pwell).merged()
-    ties = (activ & shapes.region("pSD") & pwell).merged()
+    n_active = (shapes.region("Activ") & nsd & pwell).merged()
 
-    reach = ties.minkowski_sum(circle(shapes.dbu(TIE_REACH_UM))).merged()
-    beyond = (n_active - reach).merged()
+    beyond = (n_active - tie_reach(shapes, ties)).merged()
     return dict(parts=beyond.count(), areas=n_active.interacting(beyond).count(),
                 total=n_active.count(), ties=ties.count())
+
+
+def rppd_bodies(shapes):
+    """The rppd body as the kit's LVS deck derives it (rppd_res of its resistor derivations)."""
+    marked = shapes.region("PolyRes") & shapes.region("EXTBlock")
+    marked = marked.interacting(shapes.region("GatPoly"))
+    body = marked & shapes.region("pSD") & shapes.region("SalBlock")
+    return (body - shapes.region("nSD") - shapes.region("nSD:block")).merged()
+
+
+def substrate_ties(shapes):
+    """N-wells, MOS channels and rppd bodies with a part beyond 20 um of every substrate tie.
+
+    LU.b asks this of N+ active only. We ask it of these shapes too, with the same reach
+    and the same ties, so that no well junction, channel or resistor body couples into
+    substrate that is held from far away. Each offending shape counts once.
+    """
+    missing = [name for name in ("Activ", "GatPoly", "pSD", "NWell") if not shapes.has(name)]
+    if missing:
+        raise Unmeasurable(f"substrate ties: no {', '.join(missing)} shapes")
+    _, ties = substrate(shapes)
+    reach = tie_reach(shapes, ties)
+
+    # channels as in the layout rules' Gate, less resistor poly
+    channels = shapes.region("GatPoly") & shapes.region("Activ")
+    channels = (channels - shapes.region("PolyRes") - shapes.region("RES")).merged()
+
+    groups = {"n-well": shapes.region("NWell").merged(), "MOS channel": channels,
+              "rppd body": rppd_bodies(shapes)}
+    totals, far = {}, []
+    for kind, region in groups.items():
+        totals[kind] = region.count()
+        beyond = (region - reach).merged()
+        for polygon in region.interacting(beyond).each():
+            part = beyond & db.Region(polygon)
+            far.append((kind, polygon.bbox(), part.area()))
+    order = list(groups)
+    far.sort(key=lambda item: (order.index(item[0]), item[1].bottom, item[1].left))
+    return dict(totals=totals, far=far, ties=ties.count())
 
 
 def wide_spacing(shapes):
@@ -144,7 +195,7 @@ def wide_spacing(shapes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Count LU.b and wide-metal spacing violations.")
+    parser = argparse.ArgumentParser(description="Count LU.b, substrate tie and wide-metal spacing violations.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     args = parser.parse_args(argv)
@@ -157,6 +208,7 @@ def main(argv=None):
 
     failed = False
     unmeasured = False
+    dbu = shapes.layout.dbu
 
     try:
         latchup = lu_b(shapes)
@@ -164,6 +216,23 @@ def main(argv=None):
               f"{latchup['areas']} areas with a part beyond {TIE_REACH_UM:g} um of a tie")
         print(f"lu_b_violations = {latchup['parts']}")
         failed |= latchup["parts"] > 0
+    except Unmeasurable as error:
+        print(f"error: {error}", file=sys.stderr)
+        unmeasured = True
+
+    try:
+        ties = substrate_ties(shapes)
+        totals = ties["totals"]
+        print(f"note: substrate ties {ties['ties']}, n-wells {totals['n-well']}, "
+              f"MOS channels {totals['MOS channel']}, rppd bodies {totals['rppd body']}")
+        for kind, box, area in ties["far"]:
+            print(f"note: {kind} at ({box.left * dbu:.2f}, {box.bottom * dbu:.2f}) to "
+                  f"({box.right * dbu:.2f}, {box.top * dbu:.2f}) um, {area * dbu * dbu:.2f} um2 of it "
+                  f"beyond {TIE_REACH_UM:g} um of a substrate tie")
+        for kind, key in (("n-well", "nwell"), ("MOS channel", "channel"), ("rppd body", "rppd")):
+            print(f"note: substrate_ties.{key} = {sum(1 for item in ties['far'] if item[0] == kind)}")
+        print(f"substrate_tie_violations = {len(ties['far'])}")
+        failed |= bool(ties["far"])
     except Unmeasurable as error:
         print(f"error: {error}", file=sys.stderr)
         unmeasured = True
