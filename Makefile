@@ -7,6 +7,8 @@ BLOCKS := bias trim_dac output_stage overdrive budget stress
 # supply ramp and code change, at the highest supply
 TRANSIENTS := stress_ramp stress_code
 CORNERS := tt ss_cold ff_hot ss_hot
+# cores for schematic, blocks and crossings, one ngspice each
+JOBS ?= 2
 
 .PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift datasheet-data plots spectra yield clean
 
@@ -22,28 +24,27 @@ test:
 signoff: layout
 	signoff run $(CONFIG)
 
-# every bench at every corner on the schematic core, beside the extracted one of sign-off
+# every bench at every corner on the schematic core, beside the extracted one of sign-off,
+# recorded in doc/results/schematic.txt
 schematic: layout
-	@mkdir -p build/schematic
+	@rm -rf build/schematic
+	@$(PYTHON) tools/records.py start build/schematic
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --schematic > build/schematic/$$bench.log 2>&1; status=$$?; \
-	  grep '^row' build/schematic/$$bench.log; [ $$status = 0 ] || exit $$status; \
-	done
+	  signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) > build/schematic/$$bench.log 2>&1; \
+	  echo $$? > build/schematic/$$bench.status; \
+	  grep '^row' build/schematic/$$bench.log; \
+	done; \
+	$(PYTHON) tools/records.py schematic build/schematic $(BENCHES) --output doc/results/schematic.txt
 
-# block benches at every corner, outside sign-off
+# block benches at every corner, outside sign-off, recorded in doc/results/blocks.txt
 blocks:
-	@for block in $(BLOCKS); do for corner in $(CORNERS); do \
-	  echo "== $$block $$corner"; \
-	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner $$corner || exit 1; \
-	done; done
-	@for block in $(TRANSIENTS); do \
-	  echo "== $$block ff_hot"; \
-	  $(PYTHON) tools/spice_corner.py benches/blocks/$$block.sp --corner ff_hot || exit 1; \
-	done
+	@$(PYTHON) tools/spice_corner.py --jobs $(JOBS) --record doc/results/blocks.txt --written-by "make blocks" \
+	  $(foreach block,$(BLOCKS),$(foreach corner,$(CORNERS),benches/blocks/$(block).sp@$(corner))) \
+	  $(foreach block,$(TRANSIENTS),benches/blocks/$(block).sp@ff_hot)
 
-# shortest benches at the crossings that the four corners skip
+# shortest benches at the crossings that the four corners skip, recorded in doc/results/crossings.txt
 crossings: layout
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # LU.b, substrate ties of wells, channels and rppd bodies, and wide-metal spacing on the drawn core
 rules: layout

@@ -8,7 +8,9 @@ import shlex
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +18,8 @@ LIMITS = ROOT / "signoff/seine_drive.limits.toml"
 CROSSINGS = ROOT / "tools/crossings.toml"
 
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+import records  # noqa: E402
 from seine_drive import instrument  # noqa: E402
 
 # ngspice goes on after most of these and still exits 0, so its output is read line by line
@@ -119,16 +123,81 @@ def post(deck, folder):
     return outputs
 
 
+def batch(items, default_corner, jobs, record, written_by, extra, base=None):
+    """Several decks, each DECK or DECK@CORNER, printed in order as they finish, into one record.
+
+    Each run goes to BASE/DECK/CORNER, by default the folder a single run would take.
+    """
+    revision = records.commit()
+    begin = time.monotonic()
+    runs = []
+    for item in items:
+        deck, _, corner = item.partition("@")
+        runs.append((Path(deck).resolve(), corner or default_corner))
+
+    base = Path(base or ROOT / "build/blocks").resolve()
+
+    def one(entry):
+        deck, corner = entry
+        folder = base / deck.stem / corner
+        if folder.exists():
+            shutil.rmtree(folder)
+        command = [sys.executable, str(Path(__file__).resolve()), str(deck), "--corner", corner,
+                   "--dir", str(folder), *extra]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    results = []
+    with ThreadPoolExecutor(jobs) as pool:
+        for (deck, corner), done in zip(runs, pool.map(one, runs)):
+            print(f"== {deck.stem} {corner}", flush=True)
+            sys.stdout.write(done.stdout)
+            sys.stdout.flush()
+            sys.stderr.write(done.stderr)
+            sys.stderr.flush()
+            run = records.Run(deck.stem, corner, base / deck.stem / corner)
+            run.log = done.stdout + done.stderr
+            results.append(records.read_figures(run, done.stdout, done.stderr, done.returncode))
+    if record is None:
+        return 0 if all(not run.failures() for run in results) else 1
+
+    columns = list(dict.fromkeys(corner for _, corner in runs))
+    command = f"`{written_by}` (python3 tools/spice_corner.py)" if written_by else \
+        f"`python3 tools/spice_corner.py {' '.join(items)}`"
+    notes = ["Block benches on the schematic blocks, one ngspice run a deck and corner",
+             "(`python3 tools/spice_corner.py benches/blocks/DECK.sp --corner CORNER`). A run passes when",
+             "ngspice and the deck's own checks report no error. Figures are given to five digits."]
+    status = records.write(record, "Block benches of seine-drive at the project's corners", command, revision,
+                           notes, records.grid(results, columns, "Figure"), results, time.monotonic() - begin)
+    for run in results:
+        for line in run.failures():
+            print(f"spice_corner: {run.source} at {run.corner}: {line}", file=sys.stderr)
+    print(f"record: {records.relative(record)}")
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
+    parser.add_argument("deck", nargs="+", help="a deck, or several as DECK or DECK@CORNER for a batch")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
-    parser.add_argument("--dir", default=None, help="run folder (default: build/blocks/DECK/CORNER)")
+    parser.add_argument("--dir", default=None,
+                        help="run folder (default: build/blocks/DECK/CORNER), or in a batch the folder above DECK")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time in a batch")
+    parser.add_argument("--record", type=Path, default=None, help="record of a batch, with the commit")
+    parser.add_argument("--written-by", default=None, help="the command that the record names")
     args = parser.parse_args(argv)
-    deck = Path(args.deck).resolve()
-    name = f"{Path(args.deck).stem} at {args.corner}"
+
+    if len(args.deck) > 1 or "@" in args.deck[0] or args.record:
+        extra = ([f"--seed={args.seed}"] if args.seed is not None else []) + [f"--param={item}" for item in args.param]
+        record = args.record.resolve() if args.record else None
+        return batch(args.deck, args.corner, max(1, args.jobs), record, args.written_by, extra, args.dir)
+    return single(args.deck[0], args)
+
+
+def single(deck_name, args):
+    deck = Path(deck_name).resolve()
+    name = f"{Path(deck_name).stem} at {args.corner}"
     try:
         known = corners()
     except (OSError, KeyError, tomllib.TOMLDecodeError, RunError) as error:
@@ -138,7 +207,7 @@ def main(argv=None):
         print(f"spice_corner: unknown corner {args.corner} (known: {', '.join(sorted(known))})", file=sys.stderr)
         return 2
     if not deck.is_file():
-        print(f"spice_corner: no deck {args.deck}", file=sys.stderr)
+        print(f"spice_corner: no deck {deck_name}", file=sys.stderr)
         return 2
 
     folder = Path(args.dir or ROOT / "build/blocks" / deck.stem / args.corner).resolve()
