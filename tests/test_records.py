@@ -54,6 +54,13 @@ def test_no_run_is_a_failure(tmp_path):
     assert "- signoff is missing" in text and "- no run was made" in text
 
 
+def test_a_row_without_a_limit_is_recorded():
+    line = "row offset_sigma_untrimmed, measured on the schematic: 1.67234 mV (no limit) at tt, sigma of 30 samples"
+    run = records.read_rows(Run("offset", "tt"), line + "\n", 0)
+    assert run.cells == {"offset_sigma_untrimmed": ("measured", "1.67234 mV (no limit) at tt, sigma of 30 samples")}
+    assert not run.failures()
+
+
 @pytest.mark.parametrize("stdout, status, broken", [
     ("row gain, passed somehow: 2\n", 0, "unparsed line"),
     ("nothing\n", 1, "no row printed"),

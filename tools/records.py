@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = "doc/results/"
 
-ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
+# a row without a limit is "measured"; any other word is an unparsed line
+ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)[^:]*: (.*)$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = ("missed", "not measured", "failed")
 
