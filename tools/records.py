@@ -117,7 +117,7 @@ def cell(entry):
     status, text = entry
     if status == "failed":
         return "FAILED"
-    if status in ("met", "missed"):
+    if status in ("met", "missed", "measured"):
         text = text.split(" (")[0]
     return f"{status} {text}".strip()
 
