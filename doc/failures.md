@@ -212,3 +212,17 @@ folding sinks and the folded branch starves.
 
 Fix: the fault is the IB_TRIM sink with four fingers instead of two, which doubles the
 trim step and fails `trim_step` cleanly while moving the model's trim step and yield.
+
+## Output pair's DC transfer missed the swing at three corners
+
+The model bench's first transfer deck swept the FOLD_B current from -3 to +3 nA and centred
+its fit on the middle of the sweep. At ss_cold OUT sat at 2.24 V there, and at ff_hot and
+ss_hot the sweep moved OUT by only 0.2 and 0.5 V either way, so the fit refused all three.
+
+Cause: the frozen servo current leaves a residue of a few tenths of a nanoampere, which at
+ss_cold (about 3 V per nA) moves OUT far from 1.5 V, while at the hot corners the gates'
+leakage cuts the transimpedance to about 0.07 V per nA.
+
+Fix: the sweep runs from -30 to +30 nA in 5 pA steps, and the fit is centred where OUT is
+nearest 1.5 V, the level that the stage deck's servo holds. A test has its centre away
+from the middle of the record.
