@@ -50,6 +50,12 @@ xmsni  vab_n IB_CORE_P VDD VDD sg13_hv_pmos w=8u l=4u ng=2   $ 10 uA, copy of xm
 xmpo   OUT gp  VDD VDD sg13_hv_pmos w=390u l=0.5u ng=30 $ 0.15 V overdrive at 2.5 V out with the load
 xmno   OUT gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.5 V out with the load
 
+* dummy fingers on each side of the replicas, which share the output rows' diffusion; gates on the rail
+xdpo1  OUT VDD VDD VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmpo's OUT and xmsp1's VDD column
+xdpo2  sp  VDD OUT VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmsp1's drain and xmpo's OUT column
+xdno1  OUT VSS VSS VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmno's OUT and xmsn1's VSS column
+xdno2  sn  VSS OUT VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmsn1's drain and xmno's OUT column
+
 * Miller branch
 xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ keeps Rz gm2 above 1 at the smallest output gm, the nulling row
 xcc    m   OUT cap_cmim w=31.6u l=31.6u               $ 1.5 pF, sets GBW with gm1
