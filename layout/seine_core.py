@@ -166,6 +166,19 @@ def draw_tap(kind, x0, y0, x1, y1, cell=None):
     place("ptap1" if kind == "n" else "ntap1", params, x0, y0, cell)
 
 
+def close_ring(kind, x0, y0, x1, y1, cell):
+    """Fill the four corner gaps of a tap ring with Activ, so that the ring is one diffusion.
+
+    The side strips stop 0.4 um short of the top and bottom strips, so that no two PCells'
+    contacts meet; the fill carries no contact.
+    """
+    for side in (x0, x1 - 1.0):
+        for low, high in ((y0 + 0.95, y0 + 1.45), (y1 - 1.45, y1 - 0.95)):
+            box(ACTIV, side, low, side + 1.0, high, cell)
+            if kind == "n":
+                box(PSD, side - 0.03, low, side + 1.03, high, cell)
+
+
 # Devices
 
 class Strip:
@@ -217,7 +230,7 @@ class Strip:
                 raise ValueError("%s: column net %s has no band" % (name, net))
 
 
-def device(name, kind, size, drain, gate, source, parts=1):
+def device(name, kind, size, drain, gate, source, parts=1, matched=False):
     """A schematic device as strips of its own, one a part; LVS merges the parts back."""
     w, l, ng = size
     if parts > 1:
@@ -227,7 +240,7 @@ def device(name, kind, size, drain, gate, source, parts=1):
             raise ValueError("%s: %d fingers do not split in %d" % (name, ng, parts))
         w /= parts
     columns = [source if i % 2 == 0 else drain for i in range(ng + 1)]
-    return [Strip(name, kind, w / ng, l, [gate] * ng, list(columns), matched=True) for _ in range(parts)]
+    return [Strip(name, kind, w / ng, l, [gate] * ng, list(columns), matched=matched) for _ in range(parts)]
 
 
 def single(name, kind, size, drain, gate, source):
@@ -255,21 +268,21 @@ def output_strip(name, kind, finger, l, gate, replica, out):
     columns += [rail, replica]
     columns += [out if i % 2 == 0 else rail for i in range(half + 1)]
     columns += [rail, rail]
-    return Strip(name, kind, finger, l, gates, columns, bands=[rail, out], matched=True)
+    return Strip(name, kind, finger, l, gates, columns, bands=[rail, out])
 
 
 # Rows, bottom to top; each net of a row goes to the channel below it, above it, or both
 
 xmno = output_strip("xmno", "n", XMNO[0] / XMNO[2], XMNO[1], "gn", "sn", "OUT")
 xmpo = output_strip("xmpo", "p", XMPO[0] / XMPO[2], XMPO[1], "gp", "sp", "OUT")
-xmab_n_a, xmab_n_b = device("xmab_n", "n", XMAB_N, "gp", "vab_n", "gn", parts=2)
-xmsn2_a, xmsn2_b = device("xmsn2", "n", XMSN2, "vab_n", "vab_n", "sn", parts=2)
+xmab_n_a, xmab_n_b = device("xmab_n", "n", XMAB_N, "gp", "vab_n", "gn", parts=2, matched=True)
+xmsn2_a, xmsn2_b = device("xmsn2", "n", XMSN2, "vab_n", "vab_n", "sn", parts=2, matched=True)
 xmn5_a, xmn5_b = device("xmn5", "n", XMN5, "dl", "vcn", "FOLD_A", parts=2)
 xmn6_a, xmn6_b = device("xmn6", "n", XMN6, "gn", "vcn", "FOLD_B", parts=2)
 xmp5_a, xmp5_b = device("xmp5", "p", XMP5, "dl", "vcp", "sl", parts=2)
 xmp6_a, xmp6_b = device("xmp6", "p", XMP6, "gp", "vcp", "sr", parts=2)
-xmab_p_a, xmab_p_b = device("xmab_p", "p", XMAB_P, "gn", "vab_p", "gp", parts=2)
-xmsp2_a, xmsp2_b = device("xmsp2", "p", XMSP2, "vab_p", "vab_p", "sp", parts=2)
+xmab_p_a, xmab_p_b = device("xmab_p", "p", XMAB_P, "gn", "vab_p", "gp", parts=2, matched=True)
+xmsp2_a, xmsp2_b = device("xmsp2", "p", XMSP2, "vab_p", "vab_p", "sp", parts=2, matched=True)
 
 
 def sinks(first, second, bands):
@@ -277,15 +290,14 @@ def sinks(first, second, bands):
     drains = {"A": "FOLD_A", "B": "FOLD_B"}
     gates = ["VSS", "IB_CORE_N", "IB_CORE_N", "IB_CORE_N", "IB_CORE_N", "VSS"]
     columns = ["VSS", "VSS", drains[first], "VSS", drains[second], "VSS", "VSS"]
-    return Strip("xmn1/xmn2", "n", XMN1[0] / XMN1[2], XMN1[1], gates, columns, bands=bands,
-                 matched=True)
+    return Strip("xmn1/xmn2", "n", XMN1[0] / XMN1[2], XMN1[1], gates, columns, bands=bands)
 
 
 # the mirror ABBA by finger pairs, so every column between A and B is VDD
 MIRROR = Strip("xmp3/xmp4", "p", XMP3[0] / XMP3[2], XMP3[1],
                ["VDD"] + ["dl"] * 8 + ["VDD"],
                ["VDD", "VDD", "sl", "VDD", "sr", "VDD", "sr", "VDD", "sl", "VDD", "VDD"],
-               bands=["VDD", "sl", "sr", "VDD"], matched=True)
+               bands=["VDD", "sl", "sr", "VDD"])
 
 # (name, kind, pieces, options, routes); routes: net -> "below", "above" or "both"
 ROWS = [
@@ -375,6 +387,9 @@ class Terminal:
 
 
 class Row:
+    """A row drawn in a cell of its own, diffusion from y = 0 and its tap strip below; a row
+    that is turned over is mirrored about y = 0 when it is placed at its base."""
+
     def __init__(self, name, kind, pieces, options, routes):
         self.name, self.kind, self.pieces, self.routes = name, kind, pieces, routes
         self.ring = options.get("ring", False)
@@ -394,21 +409,14 @@ class Row:
     def cuts(self, spec, x0, y0, x1, y1):
         cuts(spec, x0, y0, x1, y1, cell=self.cell)
 
-    # placement in the core
-    def to_global(self, y):
-        return self.base - y if self.flip else self.base + y
-
     def span(self, y0, y1):
-        a, b = self.to_global(y0), self.to_global(y1)
+        """A local range of y, placed in the core."""
+        a, b = (self.base - y0, self.base - y1) if self.flip else (self.base + y0, self.base + y1)
         return min(a, b), max(a, b)
-
-    def global_range(self, local):
-        """(bottom, top) of a local range, in core coordinates."""
-        return self.span(*local)
 
 
 def draw_strip(row, strip, origin, slot):
-    """Place one strip at x = origin; returns nothing, adds the row's terminals."""
+    """One strip at x = origin in its slot, with its bars, bands and terminals."""
     cell_name = "nmosHV" if strip.kind == "n" else "pmosHV"
     place(cell_name, {"w": um(snap(strip.finger * strip.ng)), "l": um(strip.l), "ng": str(strip.ng)},
           origin, 0.0, row.cell)
@@ -518,6 +526,7 @@ def build_row(row):
         for side in (x_left, right - 1.0):
             draw_tap(kind, side, tap_y + 1.4, side + 1.0, ring_y - 0.4, row.cell)
             row.box(METAL1, side + 0.1, tap_y + 0.3, side + 0.9, ring_y + 0.7)
+        close_ring(kind, x_left, tap_y, right, ring_y + 1.0, row.cell)
         row_top = ring_y + 1.0
         # the rail band meets the ring's right side on Via1
         for net, band_x1, y0, y1 in row.spine_bands:
@@ -530,8 +539,6 @@ def build_row(row):
         row.terminals.append(Terminal(row.rail, x_left + 0.3, right - 0.3, tap_y + 0.1, tap_y + 0.9))
 
     # wells and thick oxide
-    low, high = tap_y, row_top
-    left, right_edge = x_left, right
     if kind == "p":
         well = [x_left - WELL_MARGIN, tap_y - WELL_MARGIN, right + WELL_MARGIN, row_top + WELL_MARGIN]
         if row.matched_well:
@@ -542,7 +549,7 @@ def build_row(row):
         row.box(TGO, *well)
         left, low, right_edge, high = well
         if row.outer_ring:
-            # p-tap ring outside the well, its own sides short of its strips as above
+            # p-tap ring outside the well
             gap = 0.7
             x0, y0 = left - gap - 1.0, low - gap - 1.0
             x1, y1 = right_edge + gap + 1.0, high + gap + 1.0
@@ -551,6 +558,7 @@ def build_row(row):
             for side in (x0, x1 - 1.0):
                 draw_tap("n", side, y0 + 1.4, side + 1.0, y1 - 1.4, row.cell)
                 row.box(METAL1, side + 0.1, y0 + 0.3, side + 0.9, y1 - 0.3)
+            close_ring("n", x0, y0, x1, y1, row.cell)
             row.box(METAL1, x0 + 0.3, y1 - 0.9, x1 - 0.3, y1 - 0.1)
             row.box(METAL2, x0 + 0.3, y1 - 0.9, x1 - 0.3, y1 - 0.1)
             row.cuts(VIA1, x0 + 0.3, y1 - 0.9, x1 - 0.3, y1 - 0.1)
@@ -572,9 +580,6 @@ by_name = {row.name: row for row in rows}
 for row in rows:
     build_row(row)
 
-# rows keep their own left edge at x = 0 but move right past the side tracks later
-side_nets = []
-
 
 # Channels and the nets in them
 
@@ -583,13 +588,6 @@ def channel_of(row, side):
     if side == "below":
         return (rows[index - 1].name, row.name) if index > 0 else None
     return (row.name, rows[index + 1].name) if index + 1 < len(rows) else None
-
-
-def faces(row, side):
-    """Local direction of a global side: a turned-over row sees below as above."""
-    if not row.flip:
-        return side
-    return "above" if side == "below" else "below"
 
 
 wanted = {}
@@ -606,7 +604,7 @@ for row in rows:
 
 
 def stack(key):
-    """Tracks of a channel from its bottom: {index: (net, y0, y1)} relative to the stack."""
+    """Tracks of a channel as (net, y0, y1) from the bottom of its stack, and its height."""
     tracks = []
     y = 0.0
     for net in CHANNELS[key]:
@@ -624,8 +622,8 @@ placed_tracks = {}
 tap_strips = []
 for below, above in zip(rows, rows[1:]):
     key = (below.name, above.name)
-    below_core_top = below.global_range(below.core)[1]
-    below_phys_top = below.global_range(below.physical)[1]
+    below_core_top = below.span(*below.core)[1]
+    below_phys_top = below.span(*below.physical)[1]
     tracks, height = stack(key)
     start = below_core_top + TRACK_MARGIN
     needs_tap = "tap" in CHANNELS[key]
@@ -643,8 +641,8 @@ for below, above in zip(rows, rows[1:]):
     top_of_tracks = start + height
     # the row above: its core bottom above the tracks, its physical bottom clear of the row below
     above.base = 0.0
-    core_low = above.global_range(above.core)[0]
-    phys_low = above.global_range(above.physical)[0]
+    core_low = above.span(*above.core)[0]
+    phys_low = above.span(*above.physical)[0]
     shift = max(top_of_tracks + TRACK_MARGIN - core_low, below_phys_top + ROW_GAP - phys_low)
     if strip_y is not None:
         shift = max(shift, strip_y + 1.0 + WELL_MARGIN - phys_low)
@@ -691,7 +689,6 @@ for row in rows:
     top.insert(db.DCellInstArray(row.cell.cell_index(), trans))
 
 rows_right = rows_left + max(row.edge[1] for row in rows)
-print("rows: " + ", ".join("%s %.1f" % (row.name, row.right) for row in rows))
 
 # Spines on Metal5 to the right of the rows
 spines, x = {}, rows_right + 3.0
@@ -814,7 +811,7 @@ for row in rows:
         reach(net, g0, g1)
 
 # Miller branch beside the cascode rows: Cc's centre on theirs, Rz above it at the gp spine
-middle = sum(sum(by_name[name].global_range(by_name[name].core)) / 2
+middle = sum(sum(by_name[name].span(*by_name[name].core)) / 2
              for name in ("cascode_n", "cascode_p")) / 2
 rz_x = spine_right + 4.0
 rz_y = middle + CC_SIDE / 2 + 7.4
