@@ -271,7 +271,7 @@ def output_strip(name, kind, finger, l, gate, replica, out):
     return Strip(name, kind, finger, l, gates, columns, bands=[rail, out])
 
 
-# Rows, bottom to top; each net of a row goes to the channel below it, above it, or both
+# Devices of the rows
 
 xmno = output_strip("xmno", "n", XMNO[0] / XMNO[2], XMNO[1], "gn", "sn", "OUT")
 xmpo = output_strip("xmpo", "p", XMPO[0] / XMPO[2], XMPO[1], "gp", "sp", "OUT")
@@ -299,7 +299,8 @@ MIRROR = Strip("xmp3/xmp4", "p", XMP3[0] / XMP3[2], XMP3[1],
                ["VDD", "VDD", "sl", "VDD", "sr", "VDD", "sr", "VDD", "sl", "VDD", "VDD"],
                bands=["VDD", "sl", "sr", "VDD"])
 
-# (name, kind, pieces, options, routes); routes: net -> "below", "above" or "both"
+# Rows, bottom to top, as (name, kind, pieces, options, routes); each net of a row goes to
+# the channel below it, above it, or both
 ROWS = [
     # NMOS output row with xmsn1, turned over so that its gates face the row above
     ("no", "n", [xmno], dict(ring=True, flip=True, to_spines=["VSS", "OUT"]),
