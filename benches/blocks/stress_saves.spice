@@ -107,6 +107,10 @@ save @n.xdut.xcore.xmsn2.nsg13_hv_nmos[vth]
 save @n.xdut.xcore.xmsni.nsg13_hv_pmos[vth]
 save @n.xdut.xcore.xmpo.nsg13_hv_pmos[vth]
 save @n.xdut.xcore.xmno.nsg13_hv_nmos[vth]
+save @n.xdut.xcore.xdpo1.nsg13_hv_pmos[vth]
+save @n.xdut.xcore.xdpo2.nsg13_hv_pmos[vth]
+save @n.xdut.xcore.xdno1.nsg13_hv_nmos[vth]
+save @n.xdut.xcore.xdno2.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmref.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmrc.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmrd.nsg13_hv_nmos[vth]

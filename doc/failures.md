@@ -226,3 +226,17 @@ leakage cuts the transimpedance to about 0.07 V per nA.
 Fix: the sweep runs from -30 to +30 nA in 5 pA steps, and the fit is centred where OUT is
 nearest 1.5 V, the level that the stage deck's servo holds. A test has its centre away
 from the middle of the record.
+
+## Start-up bench lost its nominal at ss_cold after the redraw
+
+After the core was redrawn with its replicas inside the output rows, the startup bench gave
+no figure at ss_cold for either ramp: the operating point that sets the nominal reference
+level read -7e-11 V on ref_res.
+
+Cause: the four off dummies beside the replicas (at OUT, sp and sn) were enough to make
+ngspice's gmin and source stepping fail, and its transient fallback settled in the
+reference's zero-current state. The nodeset on ref_res alone no longer held it off.
+
+Fix: nodesets on ref_gate_n and ref_gate_p as well. The transient still starts from 0 V
+with no help, so the figure is still the circuit's own start-up (worst 0.098 us at
+ss_cold, 2 us ramp).
