@@ -35,6 +35,11 @@ rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
 
+* The nodesets start the operating point near its idle state: the servo's gain of 5e9
+* around OUT loses gmin and source stepping at the cold crossings, once the replicas'
+* dummies are in the netlist.
+.nodeset v(out)=1.5 v(hold)=0 v(xbias.ref_res)=0.2 v(xbias.ref_gate_n)=1.0 v(xbias.ref_gate_p)={vdd-1.2}
+
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control
 * drive sized for 1 V peak at OUT

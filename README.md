@@ -36,15 +36,34 @@ only). The reference, the input pair, the trim DAC and the divider stay schemati
 
 ![seine_core layout](doc/seine_core_layout.png)
 
-The core measures 173.5 x 177.3 um in eight rows. From the bottom they hold the NMOS
-output row, the NMOS class-AB device with its stack top, the folding sinks around their
-reference, the NMOS cascodes with their gate replica, the PMOS cascodes with theirs, the
-PMOS mirror with the PMOS reference and its copies, the PMOS class-AB device with its
-stack top, and the PMOS output row. Both output rows have a tie ring.
-xmsp1 sits between the two halves of the xmpo row and xmsn1 between the two halves of the
-xmno row. The pairs, the mirror and the sinks are interdigitated ABBA with dummies at the
-row ends. Rz and Cc sit at the right, at the end of the gp track. Ports and the probed
-nets gp, gn and m are labelled on metal in the top cell.
+The core measures 116.2 x 145.3 um (16,893 um2) in nine rows. From the bottom they hold
+the NMOS output row, the NMOS class-AB device with its stack top, the folding sinks in two
+rows that face each other, the NMOS cascodes with their gate replica, the PMOS cascodes
+with theirs, the PMOS mirror with the PMOS reference, the PMOS class-AB device with its
+stack top and the PMOS copies of the reference, and the PMOS output row. Each output row is
+one diffusion of 37 fingers: two dummies, 15 output fingers, a dummy, the replica (xmsp1
+or xmsn1), a dummy, 15 output fingers and two dummies, so the replica sits on the output
+fingers' centroid and sees their surroundings. The two dummies beside each replica join
+different nets and stand in the netlist (xdpo1, xdpo2, xdno1, xdno2); the other dummies
+have every terminal on the rail, and LVS drops them. In the output rows the source band
+runs between the gate bar and the drain band, so the gates see less of OUT.
+
+The floating pairs with their stack tops are ABBA with end dummies, and the PMOS pair keeps
+3 um or more from its well edge. The sinks put two fingers of xmn1 and two of xmn2 in each
+of their two rows, crossed (AABB over BBAA), and the mirror is one diffusion in AABBBBAA
+order. Each channel between rows is shared by the two rows beside it. FOLD_A and FOLD_B,
+and sl and sr, run side by side between two shields of their rail over equal lengths, and
+their extracted capacitances are 34.08 and 33.93 fF, and 26.71 and 25.82 fF. Seven Metal5
+spines carry VDD, VSS, OUT, gp, gn, IB_CORE_P and IB_CORE_N; the four nets that join rows
+further apart (vab_n, vab_p, vcn, vcp) take side tracks at the left end of the rows. Cc
+sits beside the cascode rows with Rz above it at the gp spine.
+
+Both output rows have a tie ring. The xmpo n-well is ringed again by a closed p-tap, the
+channels between the PMOS rows carry p-tap strips, and Rz has a tie beside it, so every
+n-well, channel and resistor body lies within 17.1 um of a substrate tie. Ports and the
+probed nets gp, gn and m are labelled on metal in the top cell. The extracted capacitances
+are those of `build/extracted/seine_core.spice` from run C (gp 107.6 fF, gn 67.3 fF,
+OUT 102.9 fF, against 171.3, 138.1 and 131.6 fF on the earlier drawing).
 
 The datasheet, with every row, its condition, source and run, is `doc/datasheet.md`.
 
@@ -253,11 +272,14 @@ matrix warning at ff_low_cold. `doc/failures.md` gives the fixes.
 
 ### Kit rules on the drawn core
 
-`make rules` runs `tools/kit_rules.py` on the core: the latch-up tie distance (LU.b, every
-part of an N+ area outside an n-well within 20 um of a substrate tie) and the spacing
-beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). On the drawn core both counts are 0,
-with 28 N+ areas and 7 substrate ties. The kit's own DRC deck gives zero errors and LVS a
-unique match (run C).
+`make rules` runs `tools/kit_rules.py` on the core and counts three things: the latch-up
+tie distance (LU.b, every part of an N+ area outside an n-well within 20 um of a substrate
+tie), the same reach for every part of each n-well, MOS channel and rppd body, and the
+spacing beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It fails when any count is not
+zero. On the drawn core all three are 0, with 21 N+ areas, 4 n-wells, 134 channels, one
+rppd body and 9 substrate ties. The earlier drawing, with no tie in its PMOS half, counted
+70 shapes out of reach. The kit's own DRC deck gives zero errors and LVS a unique match
+(run C).
 
 ## Use
 
@@ -280,16 +302,21 @@ make test
 |---|---|
 | `make layout` | draws `build/gds/seine_core.gds` with KLayout and the kit's PCells |
 | `make layout-png` | renders `doc/seine_core_layout.png` from it |
-| `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
+| `make rules` | counts LU.b, substrate-tie reach and wide-metal spacing violations on the drawn core |
 | `make signoff` | the whole sign-off of the buffer at every corner (run A) |
-| `make schematic` | every bench at every corner with the schematic core (run S) |
-| `make blocks` | block benches at the four corners and the transient stress cases (run B) |
-| `make crossings` | the short benches at the five crossings (run X) |
+| `make schematic` | every bench at every corner with the schematic core (run S), into `doc/results/schematic.txt` |
+| `make blocks` | block benches at the four corners and the transient stress cases (run B), into `doc/results/blocks.txt` |
+| `make crossings` | the short benches at the five crossings (run X), into `doc/results/crossings.txt` |
+| `make load-margin` | phase margin with 100 pF beside the rated load and the largest load for 45 degrees, into `doc/results/load_margin.txt` |
 | `make offset-drift` | the 30 trimmed samples read again at -40 and 105 C |
 | `make spectra` | model and transistor THD at 20 and 100 kHz on long FFTs, into `doc/results/spectra.txt` |
 | `make yield` | the model's trim yield over 300 mismatch samples beside the 30 transistor samples, into `doc/results/yield.txt` |
 | `make datasheet-data` | the datasheet's extra figures into `doc/results/datasheet_data.txt`, then `make plots` |
 | `make plots` | the datasheet's PNGs from the run folders |
+
+The targets that write to `doc/results/` record the commit they ran on and every failure,
+and a failed run is recorded and still fails the target. `JOBS` (2 unless set) gives the
+cores that `make schematic`, `make blocks` and `make crossings` use.
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a

@@ -240,3 +240,19 @@ reference's zero-current state. The nodeset on ref_res alone no longer held it o
 Fix: nodesets on ref_gate_n and ref_gate_p as well. The transient still starts from 0 V
 with no help, so the figure is still the circuit's own start-up (worst 0.098 us at
 ss_cold, 2 us ramp).
+
+## Output-stage block bench lost its operating point at the cold crossings
+
+The first run of `make crossings` after the redraw failed the output-stage block bench at
+ss_high_cold: gmin stepping, source stepping and the transient fallback all failed, so the
+AC run that sizes the drive had no operating point.
+
+Cause: the bench's DC servo around OUT has a loop gain of about 5e9 in the operating point,
+and the four dummies that the replicas brought into the netlist were enough to lose the
+steppings' path at the cold crossings. A shunt of 100 TOhm in place of 1 POhm let
+ss_high_cold converge but sent ss_cold to a false state (HD2 of -26.7 dBc) and failed
+ss_bcs_cold, so it was dropped.
+
+Fix: nodesets at the idle state (OUT at 1.5 V, the servo's hold at 0 V, and the
+reference's three nodes). The bench then runs at the four corners and the five crossings,
+with the corners' figures within 0.002 dB of those before.
