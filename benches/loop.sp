@@ -25,6 +25,10 @@ rload out mid 10k
 cload out mid {20p + cextra}
 vmid mid 0 1.5
 
+* The nodesets keep the operating point off the reference's zero-current solution, which
+* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist.
+.nodeset v(xbias.ref_res)=0.2 v(xbias.ref_gate_n)=1.0 v(xbias.ref_gate_p)={vdd-1.2}
+
 .option method=gear reltol=1e-4
 .control
 * voltage injection

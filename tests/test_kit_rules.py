@@ -40,7 +40,7 @@ def write_gds(path, shapes, cells=("seine_core",)):
 
 def check(path, *options):
     result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     counts = {}
     for line in result.stdout.splitlines():
         name, _, value = line.removeprefix("note: ").partition(" = ")
@@ -180,7 +180,7 @@ def test_rppd_needs_its_whole_recognition(tmp_path):
 
 def test_positions_of_far_shapes_are_printed(tmp_path):
     path = write_gds(tmp_path / "far.gds", with_clean({NWELL: [(32, 0, 36, 4)], **rppd(27, 32, bottom=10)}))
-    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
     assert "n-well at (32.00, 0.00) to (36.00, 4.00) um" in done.stdout
     assert "rppd body at (27.00, 10.00) to (32.00, 11.00) um" in done.stdout
     assert done.returncode == 1

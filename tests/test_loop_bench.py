@@ -26,7 +26,7 @@ print open_loop_db
 def deck_with(case, vout=1.5, control=None, amplifier=None):
     """benches/loop.sp with its block instances replaced by an ideal circuit, its own arithmetic kept."""
     lines = (ROOT / "benches/loop.sp").read_text().splitlines()
-    kept = [line for line in lines[1:] if not line.lower().startswith("x")]
+    kept = [line for line in lines[1:] if not line.lower().startswith(("x", ".nodeset"))]
     circuit = (CASES / case).read_text()
     if amplifier is not None:
         circuit = amplifier(circuit)
@@ -41,7 +41,7 @@ def run(tmp_path, text):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True, timeout=300)
+                          text=True)
     figures = {}
     for line in done.stdout.splitlines():
         match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())

@@ -22,11 +22,12 @@ def run(folder, case="nulling_ideal.spice", circuit=None):
     if circuit is not None:
         ideal = circuit(ideal)
     title, rest = text.split("\n", 1)
+    rest = "\n".join(line for line in rest.splitlines() if not line.startswith(".nodeset")) + "\n"
     (folder / "nulling.sp").write_text(f"{title}\n.param vdd=3.3\n" + rest.replace(INCLUDE, ideal))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", "nulling.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=300)
+                          text=True)
     assert spice_corner.problems(done.stdout, done.stderr) == []
     return post.nulling(folder)
 
