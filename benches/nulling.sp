@@ -19,9 +19,8 @@ vmid mid 0 1.5
 chold out hold 1
 vshort hold 0 dc 0
 
-* The nodesets keep the operating point off the reference's zero-current solution, which
-* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist.
-.nodeset v(xdut.xbias.ref_res)=0.2 v(xdut.xbias.ref_gate_n)=1.0 v(xdut.xbias.ref_gate_p)={vdd-1.2}
+* No nodesets here, unlike the loop and THD benches: with them ngspice 45 crashes in the
+* transfer-function run below. At ss_cold one operating point takes the transient fallback.
 
 .option method=gear reltol=1e-4
 .control
