@@ -256,3 +256,17 @@ ss_bcs_cold, so it was dropped.
 Fix: nodesets at the idle state (OUT at 1.5 V, the servo's hold at 0 V, and the
 reference's three nodes). The bench then runs at the four corners and the five crossings,
 with the corners' figures within 0.002 dB of those before.
+
+## Nulling bench crashed with nodesets on the reference
+
+Nodesets on the reference's three nodes took the loop and THD benches off ngspice's
+transient fallback at ss_cold, where the redrawn core's dummies had sent them. The same
+lines in the nulling bench made ngspice 45 end with a segmentation fault (exit -11) at
+every corner, in the transfer-function run that reads Rz.
+
+Cause: not traced inside ngspice; the run stops right after the DC sweep of the levels,
+where the first `tf` starts.
+
+Fix: the nulling bench keeps no nodesets. At ss_cold one of its operating points still
+converges through the transient fallback, which sign-off notes, and its figures equal
+those of the run with the fallback before (rz_gm2_min 1.795 worst, at ss_hot).
