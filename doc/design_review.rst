@@ -233,6 +233,16 @@ made, read from the GDS, the extraction and the sign-off report.
        model. The model bench prints it beside the transient (``pair_closed_hd2_dbc``,
        ``stage_above_pair_hd2_db``).
      - ``model`` bench, row ``model_stage_estimator``, ``tests/test_model.py``
+   * - R21
+     - About 90 README figures came from ``make schematic``, ``make blocks`` and ``make
+       crossings``, which wrote only to ``build/``.
+     - moderate
+     - Each target writes its figures, the commit it ran on and every failure to
+       ``doc/results/``, and a failed run is recorded and still fails the target. The
+       README cites the record of each run.
+     - ``doc/results/schematic.txt``, ``blocks.txt``, ``crossings.txt``,
+       ``tests/test_records.py`` (a met row, a missed row and a broken run are all listed
+       and the exit is not zero)
    * - R22
      - Dropping the division by 2 in the instrument's offset reading left every test
        passing, and no test fed it a failed operating point.
@@ -240,11 +250,40 @@ made, read from the GDS, the extraction and the sign-off report.
      - Tests with a fake ngspice library behind the real session class.
      - ``tests/test_instrument.py``: OUT = 1.5012 V at INP = 0.75 V reads +0.6 mV and
        1.4988 V reads -0.6 mV, a failed ``op`` and a missing or NaN vector raise
+   * - R23
+     - xmsp1 and xmsn1 were one-finger islands between the output halves, so their
+       diffusion-length stress differed from the output fingers' by a factor of about 5,
+       and the n-well edge lay 0.9 um from xmsp2.
+     - serious
+     - Each output row is one diffusion of 37 fingers with the replica on the centre
+       finger between gate-tied dummies and two dummies at each end. The two dummies that
+       join different nets stand in the netlist. The PMOS floating pair keeps 3 um or
+       more from its well edge.
+     - run C (DRC, LVS with the dummies, the stage row on the extraction), run A
+   * - R24
+     - No substrate tie in the PMOS half of the core: the nearest was 91 um from the xmpo
+       well and 128 um from Rz.
+     - serious
+     - A closed p-tap ring around the xmpo well, p-tap strips in the channels between
+       PMOS rows and a tie beside Rz. The rule script counts every part of each n-well,
+       MOS channel and rppd body farther than 20 um from a tie (0 on the core, 70 on the
+       earlier drawing).
+     - ``make rules`` (in CI), ``tests/test_kit_rules.py`` (layouts built at run time with
+       one violation, none, and shapes just inside and outside 20 um)
+   * - R25
+     - The core's box was 30,776 um2, with one 104 um row and 18 Metal5 spines.
+     - moderate
+     - Sinks in two facing rows, channels shared by neighbouring rows, seven spines, Cc
+       beside the cascode rows: 116.2 x 145.3 um (16,893 um2). FOLD_A and FOLD_B, and sl
+       and sr, run side by side between shields over equal lengths, 34.08 against
+       33.93 fF and 26.71 against 25.82 fF extracted. The output rows' source band lies
+       between the gate bar and the drain band.
+     - the layout script's own print, the extraction of run C
    * - R26
      - Halving Cc raised PSRR but the margin with heavy loads fell, and no document gave
        it.
      - moderate
      - Recorded, not mended in this round: with 100 pF beside the rated load the margin
-       is 40.0 to 49.4 degrees, and 45 degrees holds up to 71 pF at the hot corners and
-       94 pF at tt. Restoring it is later work, with a row of its own.
+       is 40.8 to 50.4 degrees, and 45 degrees holds up to 76 pF at the hot corners and
+       98 pF at tt. Restoring it is later work, with a row of its own.
      - ``make load-margin``, ``doc/results/load_margin.txt``

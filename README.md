@@ -71,44 +71,77 @@ The datasheet, with every row, its condition, source and run, is `doc/datasheet.
 
 Figures are the worst over the four corners unless a corner is named. The runs:
 
-| Run | Command | What it simulates |
-|---|---|---|
-| A | `signoff run signoff/seine_drive.toml`, as CI runs it | extracted core, 30 fixed-seed mismatch samples for the offset rows |
-| S | `make schematic` | the same benches with the schematic core |
-| C | `signoff run signoff/seine_core.toml`, as CI runs it | the extracted core alone |
-| B | `make blocks` | block benches on the schematic, outside sign-off |
-| X | `make crossings` | the short benches at five crossings, outside sign-off |
+| Run | Command | What it simulates | Record |
+|---|---|---|---|
+| A | `signoff run signoff/seine_drive.toml`, as CI runs it | extracted core, 30 fixed-seed mismatch samples for the offset rows | `build/signoff/seine_drive/` of the CI run |
+| S | `make schematic` | the same benches with the schematic core | `doc/results/schematic.txt` |
+| C | `signoff run signoff/seine_core.toml`, as CI runs it | the extracted core alone | `build/signoff/seine_core/` of the CI run |
+| B | `make blocks` | block benches on the schematic, outside sign-off | `doc/results/blocks.txt` |
+| X | `make crossings` | the short benches at five crossings, outside sign-off | `doc/results/crossings.txt` |
+| L | `make load-margin` | the loop bench with heavier loads | `doc/results/load_margin.txt` |
 
 | Row | Limit | Schematic (S) | Extracted (A) | Worst at |
 |---|---|---|---|---|
-| Open-loop DC gain at 0.5, 1.5, 2.5 V out | 66 dB min | 78.6 dB | 78.4 dB | ff_hot, 0.5 V |
-| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 74.8 deg | 72.2 deg | ff_hot, 2.5 V |
-| THD at 100 kHz, 2 Vpp | -60 dB max | -87.6 dB | -87.1 dB | ff_hot |
-| THD above its numerical floor | 20 dB min | 65.3 dB | 68.1 dB | ss_cold |
+| Open-loop DC gain A_d at 0.5, 1.5, 2.5 V out | 66 dB min | 79.6 dB | 80.1 dB | ff_hot, 0.5 V |
+| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 74.8 deg | 73.2 deg | ff_hot, 2.5 V |
+| THD at 100 kHz, 2 Vpp | -60 dB max | -87.6 dB | -87.5 dB | ff_hot |
+| THD above its numerical floor | 20 dB min | 65.2 dB | 67.6 dB | ss_cold |
 | Settling of a 1 V step to 0.1 % | 1000 ns max | 200 ns | 189 ns | ss_cold |
-| Offset after trim, 30 samples | 0.6 mV max | 0.34 mV | 0.35 mV | tt |
-| Offset sigma before trim | reported | 1.67 mV | 1.45 mV | tt |
+| Offset after trim, 30 samples | 0.6 mV max | 0.34 mV | 0.33 mV | tt |
+| Offset sigma before trim | reported | 2.04 mV | 2.00 mV | tt |
 | Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.474 mA | tt |
-| Rz times the smallest output-stage gm | 1.0 min | 1.48 (ss_cold) | 1.38 (ff_hot) | |
-| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | 2.000008 | tt |
-| Tracking error over the input sweep | 20 mV max | 1.52 mV | 1.49 mV | ff_hot |
-| Start-up after 2 us and 200 us ramps | 10 us max | 0.087 us | 0.107 us | ss_cold, 2 us |
-| Restart of a held reference, supply up | 10 us max | 3.62 us | 3.75 us | ss_cold |
+| Rz times the smallest output-stage gm | 1.0 min | 1.77 | 1.80 | ss_hot, 2.5 V |
+| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | 2.000007 | tt |
+| Tracking error over the input sweep | 20 mV max | 1.52 mV | 1.48 mV | ff_hot |
+| Start-up after 2 us and 200 us ramps | 10 us max | 0.078 us | 0.098 us | ss_cold, 2 us |
+| Restart of a held reference, supply up | 10 us max | 3.62 us | 3.73 us | ss_cold |
 | Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | 10.61 mV | tt |
 | Mean trim step | 0.55 to 0.75 mV | 0.707 mV | 0.707 mV | tt |
-| PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.5 dB | tt |
+| PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.4 dB | tt |
 | Model against transistors, THD at 100 kHz | 3 dB max | | 0.22 dB | ss_hot |
-| Model stage term against the stage bench | 1 dB max | | 0.75 dB | ff_hot |
-| THD at 20 kHz (stretch), model | -70 dB max | | -92.6 dB | ff_hot |
+| Model's harmonic estimator against an FFT | 1 dB max | | 0.84 dB | ff_hot |
+| THD at 20 kHz (stretch), model | -70 dB max | | -92.7 dB | ff_hot |
 
-The restart, THD floor and model stage rows are the project's own, beside the
+The restart, THD floor and model estimator rows are the project's own, beside the
 specification's. The model rows come from the model bench, whose own runs use the
-extracted core; run S does not run it. The
-restart bench holds both mirror gates off and the start-up node `kick` at VSS with bench
-switches, with the supply up from the start, and lets go at 1 us. At ff_hot the operating
-point of that held state converges only through ngspice's transient fallback, which
-sign-off notes. The offset figures of runs A and S differ because the extracted core has
-its own mismatch draw. Both were measured on the same 30 seeds.
+extracted core; run S does not run it. The offset figures of runs A and S differ because
+the extracted core has its own mismatch draw. Both were measured on the same 30 seeds.
+Run S is the record at commit 967d76a, and run A is the sign-off run at the same commit;
+the loop and THD benches gained nodesets on the reference after it, and the CI run of
+the final commit gave their figures again.
+
+The open-loop gain is the amplifier's differential gain A_d, read as -v(OUT) / v(INN) at
+1 Hz from the loop bench's voltage injection with INP at AC ground. That reads
+A_d - A_cm / 2, and the closed loop's OUT / (INP - INN), which the bench used to take,
+reads (2 A_d + A_cm) / (2 - A_cm): 121.1 dB at ss_cold and 0.5 V out where A_d is 106.1 dB.
+The known-answer decks in `tests/test_loop_bench.py` run the bench's own arithmetic on an
+ideal amplifier. At 1.5 V out A_d is 105.5 dB at tt and 82.2 dB at ff_hot (run A).
+
+The nulling bench holds OUT at each of 21 levels, 0.5 to 2.5 V in 0.1 V steps, through a
+1 F short to ground, and reads gm2 as the real part of the short's current per volt at gp
+at 1 kHz, with gn following through the floating pair. Cc's share of that current is about
+2e-6 and in quadrature. Rz is the resistance between m and gp of the extraction, from a DC
+transfer-function run, so a wrongly drawn Rz moves the row:
+
+| Corner | Rz | Smallest gm2 | At | Rz gm2 |
+|---|---|---|---|---|
+| tt | 345.1 Ohm | 5.48 mS | 1.8 V | 1.89 |
+| ss_cold | 371.5 Ohm | 5.04 mS | 1.6 V | 1.87 |
+| ff_hot | 315.9 Ohm | 6.08 mS | 2.2 V | 1.92 |
+| ss_hot | 315.9 Ohm | 5.68 mS | 2.5 V | 1.80 |
+
+The restart bench holds both mirror gates off and the start-up node `kick` at VSS with
+bench switches, with the supply up from the start, and lets go at 1 us. At ff_hot and
+ss_hot the operating point of that held state converges only through ngspice's transient
+fallback, which sign-off notes, and at ss_hot the held OUT sits 88 mV below its target.
+The bench therefore releases the same held state a second time, 4 us later. The two
+figures agree within 10 ns at every corner, and just before the release the reference
+carries under 4e-6 of its nominal level, so the time is that of the release and not of
+the fallback (run A, `restart_late_us`, `restart_shift_us`, `held_reference`).
+
+At ss_cold one operating point of the nulling bench also converges through the transient
+fallback. The nodesets that took the loop and THD benches off it there crash ngspice's
+transfer-function run, so the nulling bench has none (`doc/failures.md`).
 
 ### Behavioural model
 
@@ -123,22 +156,42 @@ it, on a coherent FFT of 2^16 points, gives THD and SFDR.
 
 | Corner | THD 100 kHz, model | THD 100 kHz, transistors | Difference | THD 20 kHz, model | \|T\| at 200 kHz |
 |---|---|---|---|---|---|
-| tt | -89.65 dB | -89.75 dB | 0.10 dB | -104.1 dB | 30.8 dB |
-| ss_cold | -90.01 dB | -90.02 dB | 0.01 dB | -106.0 dB | 29.7 dB |
-| ff_hot | -86.90 dB | -87.12 dB | 0.22 dB | -92.6 dB | 32.2 dB |
-| ss_hot | -90.12 dB | -90.34 dB | 0.22 dB | -98.7 dB | 32.2 dB |
+| tt | -90.19 dB | -90.30 dB | 0.10 dB | -104.6 dB | 30.9 dB |
+| ss_cold | -90.66 dB | -90.66 dB | 0.00 dB | -106.9 dB | 29.7 dB |
+| ff_hot | -87.28 dB | -87.50 dB | 0.22 dB | -92.7 dB | 32.3 dB |
+| ss_hot | -90.58 dB | -90.80 dB | 0.22 dB | -98.8 dB | 32.3 dB |
 
 The stage driven at FOLD_B alone, as the block bench drives it, misses the closed loop by
 1 to 3.5 dB: it leaves out the mirror path and the input pair's common-mode swing. The
 model therefore takes its closed-loop polynomial from the stage driven through the input
-pair with the loop's common mode, at each test frequency, and keeps the FOLD_B drive as
-its stage term, which matches the block-bench reading within 0.75 dB. The same bench gives
-the input noise density (57.2 nV/rtHz at 10 kHz at tt, the divider 6.7 % of the power),
-the offset sigma over 60 mismatch seeds (1.74 mV at tt), the trim step from the bit
-currents, and the trim yield of the production procedure run against a model instrument
-(100 % at every corner). `make spectra` and `make yield` run the long versions
-(`doc/results/spectra.txt`, `doc/results/yield.txt`), and `doc/datasheet.md` gives the
-rest.
+pair with the loop's common mode, at each test frequency. It still fits a stage term to
+the FOLD_B drive, and the row `model_stage_estimator` holds that harmonic fit within 1 dB
+of a plain FFT of the same run. That row checks the estimator and nothing else, since both
+read one transient.
+
+A stage term from runs that do not depend on frequency was tried as well. The output
+pair's DC transfer against gp, with the stage deck's servo frozen, divided at each harmonic
+by the Miller loop that two AC runs give (about 25.7 dB at 200 kHz, with Cc against the
+gate's own capacitance), predicts what the pair alone puts into the stage transient:
+
+| Corner | Pair HD2 through its Miller loop | Stage transient HD2 | Pair HD3 through its Miller loop | Stage transient HD3 |
+|---|---|---|---|---|
+| tt | -78.4 dBc | -58.4 dBc | -83.2 dBc | -81.0 dBc |
+| ss_cold | -84.1 dBc | -57.6 dBc | -102.9 dBc | -79.1 dBc |
+| ff_hot | -71.2 dBc | -58.5 dBc | -74.8 dBc | -80.0 dBc |
+| ss_hot | -94.8 dBc | -62.7 dBc | -70.0 dBc | -68.1 dBc |
+
+The stage's HD2 lies 13 to 32 dB above the pair's own, so it is made on the gate side of
+the Miller loop, where the loop does not divide it, and not by the pair's transfer. Only
+HD3 at ss_hot comes from the pair. A stage model built on the DC transfer would miss by
+that much, so the model keeps its transient stage terms (run A, model bench).
+
+The same bench gives the input noise density (57.2 nV/rtHz at 10 kHz at tt, the divider
+6.7 % of the power), the offset sigma over 60 mismatch seeds (1.86 mV at tt), the trim
+step from the bit currents, and the trim yield of the production procedure run against a
+model instrument (100 % at every corner). `make spectra` and `make yield` run the long
+versions (`doc/results/spectra.txt`, `doc/results/yield.txt`), and `doc/datasheet.md`
+gives the rest.
 
 ### Offset over temperature
 
@@ -147,9 +200,9 @@ bench reads each sample again at -40 and 105 C at its production code (run A, 30
 
 | Temperature | Trimmed offset | Samples above 0.6 mV |
 |---|---|---|
-| 27 C | 0.004 to 0.35 mV | 0 |
-| -40 C | -0.62 to +0.63 mV | 2 |
-| 105 C | -0.95 to +1.19 mV | 9 |
+| 27 C | 0.006 to 0.33 mV, as magnitudes | 0 |
+| -40 C | -0.56 to +0.94 mV | 2 |
+| 105 C | -0.99 to +1.24 mV | 8 |
 
 The trim step follows the reference current over temperature while the offset it cancels
 comes mostly from threshold mismatch, so a sample trimmed to a few tenths of a millivolt
@@ -165,9 +218,9 @@ with the real bias and input blocks (`benches/blocks/output_stage.sp`):
 
 | Corner | Larger of HD2 and HD3, C | HD2, B | HD3, B |
 |---|---|---|---|
-| tt | -57.9 dBc | -58.8 dBc | -82.5 dBc |
-| ss_cold | -59.0 dBc | -57.9 dBc | -78.0 dBc |
-| ff_hot | -56.9 dBc | -58.9 dBc | -79.0 dBc |
+| tt | -58.3 dBc | -58.8 dBc | -82.5 dBc |
+| ss_cold | -59.4 dBc | -57.8 dBc | -78.0 dBc |
+| ff_hot | -57.4 dBc | -58.9 dBc | -79.0 dBc |
 | ss_hot | | -63.3 dBc | -67.8 dBc |
 
 The budget asks -44 dBc of the stage, and the closed loop divides each harmonic by the
@@ -180,6 +233,21 @@ Output pair overdrive, |Vgs| - |Vth| from the device's own threshold, with the r
 |---|---|---|---|
 | 0.5 V | NMOS, sinking 0.30 mA at tt | 0.133 V | 0.178 V |
 | 2.5 V | PMOS, sourcing 0.40 mA at tt | 0.141 V | 0.172 V |
+
+### Capacitive load
+
+The specification rates 20 pF. With heavier loads beside it the margin falls, because Cc
+(1.5 pF) was halved for supply rejection (run L, extracted core):
+
+| Corner | Margin with 100 pF more, worst of 0.5, 1.5, 2.5 V | Largest extra load for 45 deg |
+|---|---|---|
+| tt | 44.8 deg | 98 pF |
+| ss_cold | 47.6 deg | 117 pF |
+| ff_hot | 40.8 deg | 76 pF |
+| ss_hot | 40.8 deg | 76 pF |
+
+The margin is lowest at 2.5 V out, where the output pole falls with the load. No row
+holds it yet.
 
 ### Operating point
 
@@ -213,7 +281,7 @@ static CMOS levels from the same supply meet.
 
 ### Device voltages
 
-The stress benches take the terminal voltages of all 127 MOS devices of the buffer and
+The stress benches take the terminal voltages of all 131 MOS devices of the buffer and
 check them against the 3.3 V rating of the HV devices (`seine_drive.stress`, run B). The
 static bench covers 0.5, 1.5 and 2.5 V output at codes 0, 16 and 31 at the four corners.
 The transient benches, at ff_hot, ramp the supply from 0 to 3.6 V in 2 us with the pins
@@ -221,14 +289,14 @@ low, and step the code from 16 to 15 and back with 1 ns pin edges through 200 Oh
 
 | Case | Gate-source | Gate-drain | Drain-source | Gate-bulk |
 |---|---|---|---|---|
-| static, tt | 1.87 V | 2.47 V | 2.82 V | 3.30 V |
-| static, ss_cold | 2.09 V | 2.09 V | 2.52 V | 3.00 V |
-| static, ff_hot | 1.95 V | 2.82 V | 3.13 V | 3.60 V |
-| static, ss_hot | 1.94 V | 2.11 V | 2.53 V | 3.00 V |
-| supply ramp, ff_hot | 2.09 V (trim pin device) | 3.06 V (trim switch) | 3.49 V | 3.60 V |
+| static, tt | 2.82 V (xdpo2) | 2.82 V (xdpo1) | 2.82 V | 3.30 V |
+| static, ss_cold | 2.52 V (xdpo2) | 2.52 V (xdpo1) | 2.52 V | 3.00 V |
+| static, ff_hot | 3.13 V (xdpo2) | 3.13 V (xdpo1) | 3.13 V | 3.60 V |
+| static, ss_hot | 2.53 V (xdpo2) | 2.53 V (xdpo1) | 2.53 V | 3.00 V |
+| supply ramp, ff_hot | 2.13 V (xdpo2) | 3.06 V (trim switch) | 3.49 V | 3.60 V |
 | code change, ff_hot | 2.39 V (trim pin device) | 2.61 V (trim switch) | 2.97 V | 3.82 V |
 
-No gate sees more than 3.3 V to its source or drain. These gates see more than 3.3 V to
+No gate sees more than 3.3 V to its source or drain. The largest static gate voltages are those of the PMOS dummies beside xmsp1, whose gates sit at VDD while OUT is at 0.5 V, so they are off and their oxide sees VDD less OUT. These gates see more than 3.3 V to
 their bulk with the channel formed, and are listed for that reason:
 
 | Devices | Gate-bulk | Where | Why |
