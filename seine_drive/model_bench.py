@@ -72,10 +72,9 @@ wrdata {output} loop_gain out_v fb_v inn_v probe_i
 .end
 """
 
-STAGE = """* model stage: the output stage driven at FOLD_B with Cc in place, as the output-stage block bench
-.include {header}
-.include {netlist}
-""" + BLOCKS + """
+# The output stage as the block bench holds it, with a DC servo onto FOLD_A that is open in
+# the operating point and frozen through a transient
+SERVOED_STAGE = """
 * bias and a balanced input pair
 xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 vtrim    vdd ib_trim 0
@@ -84,16 +83,21 @@ xinput   vdd 0 ib_input inp inp fold_a fold_b seine_input
 xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
 xdivider out fb 0 seine_divider
 
-* Signal current into FOLD_B, starting as a cosine, because Cc integrates it.
-* icancel takes the cosine's first value out of the operating point.
-isig fold_b 0 dc 0 ac 1 sin(0 1u {frequency} 0 0 90)
-icancel 0 fold_b pwl(0 1u 1n 0)
-
-* DC servo onto FOLD_A, open in the operating point and frozen through the transient
+* DC servo onto FOLD_A
 eservo deviation 0 out mid 1000
 rservo deviation hold 1meg
 cservo hold 0 1
 bservo fold_a 0 i = 5u * tanh(v(hold))
+"""
+
+STAGE = """* model stage: the output stage driven at FOLD_B with Cc in place, as the output-stage block bench
+.include {header}
+.include {netlist}
+""" + BLOCKS + SERVOED_STAGE + """
+* Signal current into FOLD_B, starting as a cosine, because Cc integrates it.
+* icancel takes the cosine's first value out of the operating point.
+isig fold_b 0 dc 0 ac 1 sin(0 1u {frequency} 0 0 90)
+icancel 0 fold_b pwl(0 1u 1n 0)
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control
@@ -113,25 +117,11 @@ wrdata {output} v(out)
 TRANSFER = """* model transfer: the output stage of the block bench at DC, and its Miller loop in AC
 .include {header}
 .include {netlist}
-""" + BLOCKS + """
-* bias and a balanced input pair
-xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
-vtrim    vdd ib_trim 0
-vin      inp 0 0.75
-xinput   vdd 0 ib_input inp inp fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
-xdivider out fb 0 seine_divider
-
+""" + BLOCKS + SERVOED_STAGE + """
 * drive at FOLD_B, a test current into OUT, and the servo's current once frozen
 isig fold_b 0 dc 0 ac 0
 iinject 0 out dc 0 ac 0
 ifrozen fold_a 0 dc 0
-
-* DC servo onto FOLD_A, as in the stage deck
-eservo deviation 0 out mid 1000
-rservo deviation hold 1meg
-cservo hold 0 1
-bservo fold_a 0 i = 5u * tanh(v(hold))
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control

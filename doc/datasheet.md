@@ -53,29 +53,29 @@ corners, typ at tt. The limit is the specification's; every row is met.
 
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Closed-loop gain | input 0.25 to 1.25 V, from power-up, tt | 1.99 to 2.01 | | 2.000008 | | V/V | extracted | A |
-| Tracking error, OUT - 2 INP | 10 kHz sweep of the input range, untrimmed | 20 max | 1.17 | 1.25 | 1.49 | mV | extracted | A |
-| Open-loop DC gain | OUT at 0.5, 1.5 and 2.5 V | 66 min | 78.4 | 104.0 | 121.1 | dB | extracted | A |
-| Phase margin | gain-of-2 loop, OUT at 0.5, 1.5 and 2.5 V | 55 min | 72.2 | 75.6 | 82.4 | deg | extracted | A |
-| Unity-gain crossover of the loop | tt, OUT at 1.5 V | | | 6.8 | | MHz | extracted | A |
-| THD | 100 kHz, 2 Vpp out | -60 max | -90.3 | -89.7 | -87.1 | dB | extracted | A |
-| THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.0 | -104.1 | -92.6 | dB | model | A |
-| Model against transistors, THD | 100 kHz | 3 max | 0.01 | 0.10 | 0.22 | dB | model | A |
-| Settling to 0.1 % | 1 V output step | 1000 max | 111 | 151 | 189 | ns | extracted | A |
-| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.45 (sigma) | | mV | extracted | A |
-| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.004 | | 0.345 | mV | extracted | A |
+| Closed-loop gain | input 0.25 to 1.25 V, from power-up, tt | 1.99 to 2.01 | | 2.000007 | | V/V | extracted | A |
+| Tracking error, OUT - 2 INP | 10 kHz sweep of the input range, untrimmed | 20 max | 1.16 | 1.24 | 1.48 | mV | extracted | A |
+| Open-loop differential gain A_d | OUT at 0.5, 1.5 and 2.5 V | 66 min | 80.1 | 105.5 | 111.7 | dB | extracted | A |
+| Phase margin | gain-of-2 loop, OUT at 0.5, 1.5 and 2.5 V | 55 min | 73.2 | 77.9 | 83.4 | deg | extracted | A |
+| Unity-gain crossover of the loop | tt, OUT at 1.5 V | | | 6.9 | | MHz | extracted | A |
+| THD | 100 kHz, 2 Vpp out | -60 max | -90.8 | -90.3 | -87.5 | dB | extracted | A |
+| THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.9 | -104.6 | -92.7 | dB | model | A |
+| Model against transistors, THD | 100 kHz | 3 max | 0.00 | 0.10 | 0.22 | dB | model | A |
+| Settling to 0.1 % | 1 V output step | 1000 max | 112 | 152 | 189 | ns | extracted | A |
+| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 2.00 (sigma) | | mV | extracted | A |
+| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.006 | | 0.328 | mV | extracted | A |
 | Trim range, shorter side from code 16 | 27 C, 3.3 V | 10 min | | 10.61 | | mV | extracted | A |
 | Trim step, mean | 27 C, 3.3 V | 0.55 to 0.75 | | 0.707 | | mV | extracted | A |
 | Quiescent current, divider included | 1.5 V out, tt | 0.6 max | | 0.474 | | mA | extracted | A |
-| Rz times the smallest output-stage gm | over the 0.5 to 2.5 V swing | 1.0 min | 1.38 | 1.85 | 1.85 | | extracted | A |
-| Start-up after a 2 us or 200 us supply ramp | to within 10 mV of 2 INP | 10 max | 0 | 0.034 | 0.107 | us | extracted | A |
-| Restart of a held reference | supply up, released at 1 us | 10 max | 1.24 | 2.31 | 3.75 | us | extracted | A |
-| PSRR, input-referred | 10 kHz, tt (stretch) | 60 min | | 63.5 | | dB | extracted | A |
-| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | -59.0 | -57.9 | -56.9 | dBc | extracted | C |
-| Model stage term against the stage bench | 100 kHz, 1 V peak | 1 max | 0.07 | 0.17 | 0.75 | dB | model | A |
-| THD floor margin of the bench | 100 kHz | 20 min | 68.1 | 74.1 | 79.1 | dB | extracted | A |
+| Rz times the smallest output-stage gm | 21 levels over the 0.5 to 2.5 V swing | 1.0 min | 1.80 | 1.89 | 1.92 | | extracted | A |
+| Start-up after a 2 us or 200 us supply ramp | to within 10 mV of 2 INP | 10 max | 0 | 0.034 | 0.098 | us | extracted | A |
+| Restart of a held reference | supply up, released at 1 us | 10 max | 1.23 | 2.29 | 3.73 | us | extracted | A |
+| PSRR, input-referred | 10 kHz, tt (stretch) | 60 min | | 63.4 | | dB | extracted | A |
+| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | -59.4 | -58.3 | -57.4 | dBc | extracted | C |
+| Model's stage fit against an FFT of the same run | 100 kHz, 1 V peak | 1 max | 0.07 | 0.19 | 0.84 | dB | model | A |
+| THD floor margin of the bench | 100 kHz | 20 min | 67.6 | 73.5 | 78.8 | dB | extracted | A |
 
-The restart, THD floor and model stage rows are the project's own, beside the
+The restart, THD floor and model estimator rows are the project's own, beside the
 specification's. Every corner's figure of each row is in `spec/values.csv` of run A.
 
 ![Loop gain and phase](loop_gain.png)
@@ -190,6 +190,18 @@ the load at full swing, with the rated load (`make datasheet-data`, schematic co
 | ff_hot | 320 uA | 345 uA |
 | ss_hot | 308 uA | 323 uA |
 
+## Capacitive load
+
+The rated load is 20 pF. With more capacitance beside it the phase margin falls, most at
+2.5 V out (`make load-margin`, `doc/results/load_margin.txt`, extracted core):
+
+| Corner | Margin with 100 pF more, worst of 0.5, 1.5 and 2.5 V | Largest extra load for 45 deg |
+|---|---|---|
+| tt | 44.8 deg | 98 pF |
+| ss_cold | 47.6 deg | 117 pF |
+| ff_hot | 40.8 deg | 76 pF |
+| ss_hot | 40.8 deg | 76 pF |
+
 ## Device voltages
 
 No gate sees more than 3.3 V to its source or drain over the static points, a 2 us supply
@@ -200,7 +212,9 @@ lists them.
 
 ## Layout
 
-The core (`seine_core`) is drawn by script and measures 173.5 x 177.3 um. It passes the
-kit's DRC deck with zero errors and matches its schematic in LVS (run C).
+The core (`seine_core`) is drawn by script and measures 116.2 x 145.3 um (16,893 um2).
+It passes the kit's DRC deck with zero errors and matches its schematic in LVS (run C).
+Each output row is one diffusion with its translinear replica on the centre finger, and
+every n-well, channel and resistor body lies within 20 um of a substrate tie (`make rules`).
 
 ![seine_core layout](seine_core_layout.png)
