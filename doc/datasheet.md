@@ -11,12 +11,12 @@ Every figure below names where it comes from: the extracted core with the other 
 as schematic (extracted), the schematic of every block (schematic), or the behavioural
 model (model), and the run that made it.
 
-| Run | Command | Netlist |
-|---|---|---|
-| A | `signoff run signoff/seine_drive.toml`, the CI run | extracted core, 30 fixed-seed mismatch samples for the offset rows |
-| C | `signoff run signoff/seine_core.toml`, the CI run | extracted core alone |
-| B | `make blocks` | schematic |
-| X | `make crossings` | extracted core |
+| Run | Command | Netlist | Record |
+|---|---|---|---|
+| A | `signoff run signoff/seine_drive.toml`, the CI run | extracted core, 30 fixed-seed mismatch samples for the offset rows | the CI log |
+| C | `signoff run signoff/seine_core.toml`, the CI run | extracted core alone | the CI log |
+| B | `make blocks` | schematic | `doc/results/blocks.txt` |
+| X | `make crossings` | extracted core | `doc/results/crossings.txt` |
 
 ## Pins
 
@@ -110,12 +110,12 @@ flows into FOLD_B, so code 16 is the zero and the offset rises with the code.
 
 | Offset, 30 mismatch samples, tt (run A) | Mean | Sigma | Min | Max | Above 0.6 mV |
 |---|---|---|---|---|---|
-| untrimmed, code 16, 27 C | -0.40 mV | 1.45 mV | -3.94 mV | +2.96 mV | |
-| trimmed, 27 C | +0.02 mV | 0.22 mV | -0.33 mV | +0.35 mV | 0 |
-| trimmed, read at -40 C | -0.05 mV | 0.30 mV | -0.62 mV | +0.63 mV | 2 |
-| trimmed, read at 105 C | +0.11 mV | 0.52 mV | -0.95 mV | +1.19 mV | 9 |
+| untrimmed, code 16, 27 C | +0.02 mV | 2.00 mV | -3.42 mV | +3.87 mV | |
+| trimmed, 27 C | -0.02 mV | 0.20 mV | -0.32 mV | +0.33 mV | 0 |
+| trimmed, read at -40 C | -0.01 mV | 0.41 mV | -0.56 mV | +0.94 mV | 2 |
+| trimmed, read at 105 C | -0.07 mV | 0.56 mV | -0.99 mV | +1.24 mV | 8 |
 
-The production codes run from 12 to 22. The trim step follows the reference current over
+The production codes run from 11 to 21 (`make datasheet-data`, `doc/results/datasheet_data.txt`). The trim step follows the reference current over
 temperature (0.55 mV at ss_cold, 0.95 mV at ff_hot, from the model bench of run A) while
 the offset it cancels comes mostly from threshold mismatch, so a part trimmed at 27 C
 drifts by up to about 1.2 mV at 105 C. The specification holds the trimmed offset at
@@ -148,7 +148,7 @@ Flicker noise dominates at these frequencies, and the input pair is its largest 
 ## Supply rejection
 
 Input-referred, code 16, 1.5 V out, rated load, schematic core (`make datasheet-data`,
-`doc/results/datasheet_data.txt`). At 10 kHz and tt the extracted core gives 63.5 dB
+`doc/results/datasheet_data.txt`). At 10 kHz and tt the extracted core gives 63.4 dB
 (run A).
 
 | Frequency | tt | ss_cold | ff_hot | ss_hot |
@@ -205,7 +205,9 @@ The rated load is 20 pF. With more capacitance beside it the phase margin falls,
 ## Device voltages
 
 No gate sees more than 3.3 V to its source or drain over the static points, a 2 us supply
-ramp to 3.6 V and a code change with 1 ns pin edges (`make blocks`). The NMOS of the trim
+ramp to 3.6 V and a code change with 1 ns pin edges (`make blocks`, `doc/results/blocks.txt`).
+The largest, 3.13 V at ff_hot, is the oxide of the off PMOS dummies beside xmsp1, whose
+gates sit at VDD while OUT is at 0.5 V. The NMOS of the trim
 bit inverters and keepers see up to 3.60 V gate to bulk at 3.6 V, and up to 3.82 V while
 a pin edge overshoots, with their channel formed and about 2 V gate to source; the README
 lists them.
