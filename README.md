@@ -214,7 +214,7 @@ repeats the run.
 The output stage alone, with ideal bias and pair currents, driven at FOLD_B with Cc in
 place, the divider's 40 kOhm and the rated load, and 1.0 V peak at 100 kHz on OUT
 (`benches/core/output_stage.sp`). Run C uses the extracted core and run B the same stage
-with the real bias and input blocks (`benches/blocks/output_stage.sp`):
+with the real bias and input blocks (`benches/blocks/output_stage.sp`, `doc/results/blocks.txt`):
 
 | Corner | Larger of HD2 and HD3, C | HD2, B | HD3, B |
 |---|---|---|---|
@@ -227,7 +227,7 @@ The budget asks -44 dBc of the stage, and the closed loop divides each harmonic 
 loop gain at its own frequency.
 
 Output pair overdrive, |Vgs| - |Vth| from the device's own threshold, with the rated load
-(`benches/blocks/overdrive.sp`, run B):
+(`benches/blocks/overdrive.sp`, run B, `doc/results/blocks.txt`):
 
 | Output | Device | tt | ss_hot |
 |---|---|---|---|
@@ -252,7 +252,7 @@ holds it yet.
 ### Operating point
 
 Supply current of each block at tt, 3.3 V and 1.5 V output (`benches/blocks/budget.sp`,
-run B, schematic core):
+run B, schematic core, `doc/results/blocks.txt`):
 
 | Block | Current | Budget |
 |---|---|---|
@@ -282,7 +282,8 @@ static CMOS levels from the same supply meet.
 ### Device voltages
 
 The stress benches take the terminal voltages of all 131 MOS devices of the buffer and
-check them against the 3.3 V rating of the HV devices (`seine_drive.stress`, run B). The
+check them against the 3.3 V rating of the HV devices (`seine_drive.stress`, run B,
+`doc/results/blocks.txt`). The
 static bench covers 0.5, 1.5 and 2.5 V output at codes 0, 16 and 31 at the four corners.
 The transient benches, at ff_hot, ramp the supply from 0 to 3.6 V in 2 us with the pins
 low, and step the code from 16 to 15 and back with 1 ns pin edges through 200 Ohm.
@@ -322,21 +323,23 @@ allow and the four corners skip (run X, extracted core, schematic blocks):
 
 | Row | ff_low_hot | ff_low_cold | ss_high_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
-| Closed-loop gain | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 |
-| Tracking error | 1.43 mV | 0.99 mV | 1.43 mV | 0.93 mV | 1.59 mV |
-| DC gain | 81.0 dB | 111.7 dB | 115.5 dB | 113.2 dB | 89.8 dB |
-| Phase margin | 71.8 deg | 72.5 deg | 78.2 deg | 72.6 deg | 77.2 deg |
-| Rz times gm2 | 1.36 | 1.43 | 1.82 | 1.62 | 1.44 |
-| Start-up | 0.026 us | 0.026 us | 0.040 us | 0.104 us | 0.045 us |
-| Restart | 1.87 us | 2.10 us | 2.31 us | 3.18 us | 2.14 us |
+| Closed-loop gain | 1.9998 | 2.0000 | 2.0000 | 2.0000 | 1.9999 |
+| Tracking error | 1.42 mV | 0.98 mV | 1.42 mV | 0.92 mV | 1.58 mV |
+| Open-loop gain A_d | 79.6 dB | 105.8 dB | 107.4 dB | 106.8 dB | 87.1 dB |
+| Phase margin | 72.8 deg | 73.4 deg | 79.0 deg | 73.6 deg | 78.0 deg |
+| Rz times gm2 | 1.84 | 1.97 | 1.98 | 1.82 | 1.81 |
+| Start-up | 0.027 us | 0.024 us | 0.040 us | 0.094 us | 0.046 us |
+| Restart | 1.85 us | 2.08 us | 2.28 us | 3.16 us | 2.12 us |
 
-Every row is met at every crossing. The block benches (bias, budget, output stage,
-overdrive, stress, trim DAC) also ran at each crossing and passed, the output stage at
--57.8 dBc or better. The rows held at tt only (quiescent current, trim range and step,
-PSRR) are not run there. In the first run of the crossings, with the start-up bench at its
-old time step and the restart bench starting from rest, the start-up and restart runs at
-ss_bcs_cold stopped on a time step, and two block benches stopped on ngspice's singular
-matrix warning at ff_low_cold. `doc/failures.md` gives the fixes.
+Every row is met at every crossing (run X, `doc/results/crossings.txt`). The block benches
+(bias, budget, class-AB minimum current, output stage, overdrive, supply rejection, stress,
+trim DAC) also ran at each crossing and passed, the output stage at -57.8 dBc or better.
+The rows held at tt only (quiescent current, trim range and step, PSRR) are not run there.
+In the first run of the crossings, with the start-up bench at its old time step and the
+restart bench starting from rest, the start-up and restart runs at ss_bcs_cold stopped on
+a time step, and two block benches stopped on ngspice's singular matrix warning at
+ff_low_cold. After the redraw the output-stage block bench lost its operating point at
+ss_high_cold until it gained nodesets. `doc/failures.md` gives the fixes.
 
 ### Kit rules on the drawn core
 
