@@ -430,6 +430,7 @@ With `doubled_trim_reference` applied, the trim bench reads a step of 1.415 mV a
 | `benches/blocks/` | block benches, run with `tools/spice_corner.py` |
 | `seine_drive/` | measurements, trim procedure, instrument, stress check, bench post-processing and the behavioural model with its bench |
 | `tests/` | pytest tests and planted faults |
-| `tools/` | block-bench runner, crossings, trim netlist generator, kit rule counts |
+| `tests/cases/` | ideal circuits that the known-answer tests put behind the loop and nulling decks |
+| `tools/` | block-bench runner, crossings, records of the make targets, load margin, trim netlist generator, kit rule counts |
 | `signoff/` | configurations, locked limits, pending list |
-| `doc/` | datasheet, design review table, design failures, plots, long-run results (`doc/results/`) |
+| `doc/` | datasheet, design review table, design failures, plots, records of the make targets (`doc/results/`) |
