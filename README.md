@@ -60,10 +60,11 @@ sits beside the cascode rows with Rz above it at the gp spine.
 
 Both output rows have a tie ring. The xmpo n-well is ringed again by a closed p-tap, the
 channels between the PMOS rows carry p-tap strips, and Rz has a tie beside it, so every
-n-well, channel and resistor body lies within 17.1 um of a substrate tie. Ports and the
+n-well, channel and resistor body lies within 20 um of a substrate tie (`make rules`). Ports and the
 probed nets gp, gn and m are labelled on metal in the top cell. The extracted capacitances
-are those of `build/extracted/seine_core.spice` from run C (gp 107.6 fF, gn 67.3 fF,
-OUT 102.9 fF, against 171.3, 138.1 and 131.6 fF on the earlier drawing).
+are the sums of every capacitor on the net in the extraction of run C
+(`build/signoff/seine_core/netlists/seine_core.spice`): gp 107.6 fF, gn 67.3 fF and OUT
+102.9 fF, against 171.3, 138.1 and 131.6 fF on the earlier drawing.
 
 The datasheet, with every row, its condition, source and run, is `doc/datasheet.md`.
 
