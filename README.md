@@ -64,7 +64,8 @@ n-well, channel and resistor body lies within 20 um of a substrate tie (`make ru
 probed nets gp, gn and m are labelled on metal in the top cell. The extracted capacitances
 are the sums of every capacitor on the net in the extraction of run C
 (`build/signoff/seine_core/netlists/seine_core.spice`): gp 107.6 fF, gn 67.3 fF and OUT
-102.9 fF, against 171.3, 138.1 and 131.6 fF on the earlier drawing.
+102.9 fF, against 171.3, 138.1 and 131.6 fF in the extraction of the earlier drawing
+(commit 2b7a905).
 
 The datasheet, with every row, its condition, source and run, is `doc/datasheet.md`.
 
@@ -350,7 +351,7 @@ tie), the same reach for every part of each n-well, MOS channel and rppd body, a
 spacing beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It fails when any count is not
 zero. On the drawn core all three are 0, with 21 N+ areas, 4 n-wells, 134 channels, one
 rppd body and 9 substrate ties. The earlier drawing, with no tie in its PMOS half, counted
-70 shapes out of reach. The kit's own DRC deck gives zero errors and LVS a unique match
+70 shapes out of reach (its GDS from commit 2b7a905). The kit's own DRC deck gives zero errors and LVS a unique match
 (run C).
 
 ## Use
