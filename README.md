@@ -350,9 +350,9 @@ tie distance (LU.b, every part of an N+ area outside an n-well within 20 um of a
 tie), the same reach for every part of each n-well, MOS channel and rppd body, and the
 spacing beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It fails when any count is not
 zero. On the drawn core all three are 0, with 21 N+ areas, 4 n-wells, 134 channels, one
-rppd body and 9 substrate ties. The earlier drawing, with no tie in its PMOS half, counted
-70 shapes out of reach (its GDS from commit 2b7a905). The kit's own DRC deck gives zero errors and LVS a unique match
-(run C).
+rppd body and 9 substrate ties. The earlier drawing (commit 2b7a905), with no tie in its
+PMOS half, counted 70 shapes out of reach. The kit's own DRC deck gives zero errors and LVS
+a unique match (run C).
 
 ## Use
 
