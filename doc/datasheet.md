@@ -123,8 +123,8 @@ drifts by up to about 1.2 mV at 105 C. The specification holds the trimmed offse
 
 The trim yield, from the model's Monte Carlo of the same procedure over 300 mismatch
 samples at tt (`make yield`, `doc/results/yield.txt`), is 100 %, with the largest residual
-0.356 mV. On the 30 seeds that both share, the model and the transistors pick the same
-code every time and their trimmed offsets differ by at most 9.3 uV.
+0.371 mV. On the 30 seeds that both share, the model and the transistors pick the same
+code every time and their trimmed offsets differ by at most 8.4 uV.
 
 ![Offset before and after trim](offset_histogram.png)
 
