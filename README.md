@@ -87,7 +87,7 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 | Open-loop DC gain A_d at 0.5, 1.5, 2.5 V out | 66 dB min | 79.6 dB | 80.1 dB | ff_hot, 0.5 V |
 | Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 74.8 deg | 73.2 deg | ff_hot, 2.5 V |
 | THD at 100 kHz, 2 Vpp | -60 dB max | -87.6 dB | -87.5 dB | ff_hot |
-| THD above its numerical floor | 20 dB min | 65.2 dB | 67.6 dB | ss_cold |
+| THD above its numerical floor | 20 dB min | 65.2 dB | 67.7 dB | ss_cold |
 | Settling of a 1 V step to 0.1 % | 1000 ns max | 200 ns | 189 ns | ss_cold |
 | Offset after trim, 30 samples | 0.6 mV max | 0.34 mV | 0.33 mV | tt |
 | Offset sigma before trim | reported | 2.04 mV | 2.00 mV | tt |
@@ -108,9 +108,9 @@ The restart, THD floor and model estimator rows are the project's own, beside th
 specification's. The model rows come from the model bench, whose own runs use the
 extracted core; run S does not run it. The offset figures of runs A and S differ because
 the extracted core has its own mismatch draw. Both were measured on the same 30 seeds.
-Run S is the record at commit 967d76a, and run A is the sign-off run at the same commit;
-the loop and THD benches gained nodesets on the reference after it, and the CI run of
-the final commit gave their figures again.
+Run A is the clean-clone CI run of commit 76e9c4f, and run S is the record at commit
+967d76a, before the loop and THD benches gained their nodesets on the reference (which
+moved no figure of run A but the THD floor margin, by 0.1 dB).
 
 The open-loop gain is the amplifier's differential gain A_d, read as -v(OUT) / v(INN) at
 1 Hz from the loop bench's voltage injection with INP at AC ground. That reads
@@ -393,7 +393,7 @@ cores that `make schematic`, `make blocks` and `make crossings` use.
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone with an empty HOME it took 383 s of wall time on 8 cores, with the planted
+clean clone with an empty HOME it took 513 s of wall time on 8 cores, with the planted
 faults included.
 
 ## Sign-off
@@ -418,8 +418,8 @@ Planted faults, each a patch that sign-off applies to a copy of the project:
 
 With `doubled_trim_reference` applied, the trim bench reads a step of 1.415 mV against
 0.707 mV (the row asks 0.55 to 0.75), and at tt the model's trim step goes from 0.707 to
-1.415 mV and its trim yield from 100 % to 83.6 %, the largest residual from 0.36 to
-0.72 mV (the model bench on a patched copy).
+1.415 mV and its trim yield from 100 % to 87.9 %, the largest residual from 0.37 to
+0.72 mV (the model bench at tt on a patched clone of commit 76e9c4f, beside run A).
 
 ## Files
 

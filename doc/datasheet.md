@@ -73,7 +73,7 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | PSRR, input-referred | 10 kHz, tt (stretch) | 60 min | | 63.4 | | dB | extracted | A |
 | Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | -59.4 | -58.3 | -57.4 | dBc | extracted | C |
 | Model's stage fit against an FFT of the same run | 100 kHz, 1 V peak | 1 max | 0.07 | 0.19 | 0.84 | dB | model | A |
-| THD floor margin of the bench | 100 kHz | 20 min | 67.6 | 73.5 | 78.8 | dB | extracted | A |
+| THD floor margin of the bench | 100 kHz | 20 min | 67.7 | 73.5 | 78.8 | dB | extracted | A |
 
 The restart, THD floor and model estimator rows are the project's own, beside the
 specification's. Every corner's figure of each row is in `spec/values.csv` of run A.
