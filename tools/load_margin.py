@@ -8,6 +8,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/seine_drive.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
@@ -76,17 +79,9 @@ def largest_load(corner, heavy, measure):
     return low, high
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        return "unknown (git did not answer)"
-    return f"{head.stdout.strip()} ({'with uncommitted changes' if status.stdout.strip() else 'clean tree'})"
-
-
 def main():
     start = time.monotonic()
-    revision = commit()
+    revision = records.commit()
     trials = {corner: [] for corner in CORNERS}
     failures = []
     heavy = {}
