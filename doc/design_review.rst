@@ -287,3 +287,60 @@ made, read from the GDS, the extraction and the sign-off report.
        is 40.8 to 50.4 degrees, and 45 degrees holds up to 76 pF at the hot corners and
        98 pF at tt. Restoring it is later work, with a row of its own.
      - ``make load-margin``, ``doc/results/load_margin.txt``
+
+Findings R27 to R36 concern the plans of the low range and of the protections at the pins,
+neither of which is built yet. They were found on stand-in circuits and a trial clamp, and
+no part of the present buffer covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Id
+     - Failing case
+     - Severity
+     - Planned fix
+   * - R27
+     - Cutting only the stack current in the low range switches the class-AB stage off.
+     - serious
+     - Switch off 22 of the 30 output fingers on each side instead.
+   * - R28
+     - The low range loses its gain at the hot corners, and xmp6 already runs in triode at
+       ff_hot in the normal range.
+     - serious
+     - Keep gp and gn at their levels by switching fingers, and budget every summing-stage
+       device at ff_hot in both ranges.
+   * - R29
+     - The low range's current budget miscounted two items.
+     - serious
+     - Budget from measured block currents and show the margin on the extracted core.
+   * - R30
+     - A range change with the output held moves OUT by up to 100 mV.
+     - serious
+     - Make-before-break of the second Miller branch, a 2 us finger ramp, and a keeper on a
+       replica of the normal-range gp.
+   * - R31
+     - The per-branch nulling rule lets a zero into the right half plane.
+     - serious
+     - Hold Rz1 parallel (Rz2 + Ron) times the smallest low-range gm2 on a 0.1 V grid.
+   * - R32
+     - A gate clamp alone leaves a full pulse when a short is released.
+     - serious
+     - A fold-back that brings each gate near its quiescent level after about 1 us.
+   * - R33
+     - The NMOS-side clamp holds 12 mA against a 10 mA row.
+     - serious
+     - Size the follower for the whole summing-stage current at ff_hot, in its own well.
+   * - R34
+     - A supply monitor that compares VDD with the reference has no reference on the return
+       from 0 V, and a fixed 2.7 V threshold trips at 3.0 V at ss_hot.
+     - serious
+     - Hold by default, powered without the reference, with a windowed threshold.
+   * - R35
+     - A weak pull-up on TRIM4 loses to the pin keeper.
+     - serious
+     - Invert bit 4 inside the DAC, or pull TRIM4 up with about 1 uA.
+   * - R36
+     - The clamp's replica current breaks the low range's current row.
+     - serious
+     - Take the clamp level from the existing stack replicas or a replica near 1:1000.
