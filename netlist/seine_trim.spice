@@ -16,6 +16,8 @@ xcrail vlo  VSS cap_cmim w=20u l=20u                         $ on VSS, so a fast
 
 * A pin reaches the bit logic only through xmpin, and the inverters run between VDD and vlo.
 * No gate in the pin stage then sees more than VDD - vlo or vlo, 2.2 V at most.
+* Open pins read code 16, the untrimmed zero: TRIM4 is pulled up hard enough to beat xmkeep4
+* after the pin was driven low, and the other pins are pulled down.
 
 * bit 4, 16 units
 xmpin4  t4  vlo   TRIM4 VDD sg13_hv_pmos w=2u l=0.5u ng=1   $ passes a high pin, stops a low one a threshold above vlo
@@ -26,6 +28,7 @@ xmi2p4  gb4 ga4  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n4  gb4 ga4  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa4   sa    ga4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ one finger a unit, so every common source sits at the same level
 xmsb4   sb    gb4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ same as xmsa4
+xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1   $ open pin high, 1.1 uA from 2 uA on xmref, three times what it takes to flip a kept t4
 xmu4_01 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ unit, 20 um2 for about 0.7 % current sigma, long L holds it within 0.3 %/V
 xmu4_02 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmu4_03 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
@@ -52,6 +55,7 @@ xmi2p3  gb3 ga3  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n3  gb3 ga3  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa3   sa    ga3  cs3  VDD sg13_hv_pmos w=16u l=1u ng=8   $ same as xmsa4
 xmsb3   sb    gb3  cs3  VDD sg13_hv_pmos w=16u l=1u ng=8   $ same as xmsa4
+xmpd3   TRIM3 nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1   $ open pin low, a copy of xmrd at 100 nA, and the keeper holds t3 once it is low
 xmu3_1 cs3 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ same as xmu4_01
 xmu3_2 cs3 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmu3_3 cs3 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
@@ -70,6 +74,7 @@ xmi2p2  gb2 ga2  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n2  gb2 ga2  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa2   sa    ga2  cs2  VDD sg13_hv_pmos w=8u l=1u ng=4   $ same as xmsa4
 xmsb2   sb    gb2  cs2  VDD sg13_hv_pmos w=8u l=1u ng=4   $ same as xmsa4
+xmpd2   TRIM2 nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1   $ same as xmpd3
 xmu2_1 cs2 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ same as xmu4_01
 xmu2_2 cs2 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmu2_3 cs2 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
@@ -84,6 +89,7 @@ xmi2p1  gb1 ga1  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n1  gb1 ga1  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa1   sa    ga1  cs1  VDD sg13_hv_pmos w=4u l=1u ng=2   $ same as xmsa4
 xmsb1   sb    gb1  cs1  VDD sg13_hv_pmos w=4u l=1u ng=2   $ same as xmsa4
+xmpd1   TRIM1 nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1   $ same as xmpd3
 xmu1_1 cs1 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ same as xmu4_01
 xmu1_2 cs1 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 
@@ -96,6 +102,7 @@ xmi2p0  gb0 ga0  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n0  gb0 ga0  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa0   sa    ga0  cs0  VDD sg13_hv_pmos w=2u l=1u ng=1   $ same as xmsa4
 xmsb0   sb    gb0  cs0  VDD sg13_hv_pmos w=2u l=1u ng=1   $ same as xmsa4
+xmpd0   TRIM0 nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1   $ same as xmpd3
 xmu0_1 cs0 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ same as xmu4_01
 
 * fixed unit, always into FOLD_B

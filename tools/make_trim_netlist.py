@@ -20,6 +20,13 @@ def bit_block(k):
     sw = f"w={2*n}u l=1u ng={n}"
     L.append(f"xmsa{k}   sa    ga{k}  cs{k}  VDD sg13_hv_pmos {sw}" + note("one finger a unit, so every common source sits at the same level", "xmsa4"))
     L.append(f"xmsb{k}   sb    gb{k}  cs{k}  VDD sg13_hv_pmos {sw}" + ("   $ same as xmsa4"))
+    if first:
+        L.append("xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1"
+                 "   $ open pin high, 1.1 uA from 2 uA on xmref, three times what it takes to flip a kept t4")
+    else:
+        L.append(f"xmpd{k}   TRIM{k} nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1"
+                 + ("   $ open pin low, a copy of xmrd at 100 nA, and the keeper holds t3 once it is low"
+                    if k == 3 else "   $ same as xmpd3"))
     for i in range(1, n + 1):
         tag = f"{i:02d}" if n > 9 else f"{i}"
         text = ""
@@ -52,6 +59,8 @@ out = [
 out += [
     "* A pin reaches the bit logic only through xmpin, and the inverters run between VDD and vlo.",
     "* No gate in the pin stage then sees more than VDD - vlo or vlo, 2.2 V at most.",
+    "* Open pins read code 16, the untrimmed zero: TRIM4 is pulled up hard enough to beat xmkeep4",
+    "* after the pin was driven low, and the other pins are pulled down.",
     "",
 ]
 for k in (4, 3, 2, 1, 0):
