@@ -125,6 +125,7 @@ save @n.xdut.xtrim.xmi2p4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmi2n4.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb4.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpu4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_01.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_02.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_03.nsg13_hv_pmos[vth]
@@ -149,6 +150,7 @@ save @n.xdut.xtrim.xmi2p3.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmi2n3.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa3.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb3.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpd3.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmu3_1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu3_2.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu3_3.nsg13_hv_pmos[vth]
@@ -165,6 +167,7 @@ save @n.xdut.xtrim.xmi2p2.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmi2n2.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa2.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb2.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpd2.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmu2_1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu2_2.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu2_3.nsg13_hv_pmos[vth]
@@ -177,6 +180,7 @@ save @n.xdut.xtrim.xmi2p1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmi2n1.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb1.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpd1.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmu1_1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu1_2.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmpin0.nsg13_hv_pmos[vth]
@@ -187,6 +191,7 @@ save @n.xdut.xtrim.xmi2p0.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmi2n0.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa0.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb0.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpd0.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmu0_1.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmuf.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsf.nsg13_hv_pmos[vth]
