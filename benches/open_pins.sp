@@ -63,19 +63,19 @@ meas tran code15 avg offset from=52u to=60u
 meas tran code16 avg offset from=72u to=80u
 meas tran released avg offset from=180u to=190u
 
-* Level shift of TRIM4 on the first edges of the toggle, from the pin at half the supply
-* to each switch gate halfway between VDD and vlo. The later toggles pump vlo.
+* Level shift of TRIM4 on the code changes at 60 and 80 us, from the pin at half the supply
+* to each switch gate halfway between VDD and vlo
 let pin_mid = v(t4) - v(vdd) / 2
 let ga4_mid = v(xdut.xtrim.ga4) - (v(vdd) + v(xdut.xtrim.vlo)) / 2
 let gb4_mid = v(xdut.xtrim.gb4) - (v(vdd) + v(xdut.xtrim.vlo)) / 2
-meas tran rise_a trig pin_mid val=0 rise=1 td=200u targ ga4_mid val=0 fall=1 td=200u
-meas tran rise_b trig pin_mid val=0 rise=1 td=200u targ gb4_mid val=0 rise=1 td=200u
-meas tran fall_a trig pin_mid val=0 fall=1 td=200u targ ga4_mid val=0 rise=1 td=200.5u
-meas tran fall_b trig pin_mid val=0 fall=1 td=200u targ gb4_mid val=0 fall=1 td=200.5u
+meas tran rise_a trig pin_mid val=0 rise=1 td=59u targ ga4_mid val=0 fall=1 td=59u
+meas tran rise_b trig pin_mid val=0 rise=1 td=59u targ gb4_mid val=0 rise=1 td=59u
+meas tran fall_a trig pin_mid val=0 fall=1 td=79u targ ga4_mid val=0 rise=1 td=79u
+meas tran fall_b trig pin_mid val=0 fall=1 td=79u targ gb4_mid val=0 fall=1 td=79u
+
+* rail and code through a 1 MHz toggle, and after it has stopped at code 15
 meas tran rail_before find v(xdut.xtrim.vlo) at=199u
 meas tran rail_peak max v(xdut.xtrim.vlo) from=200u to=221u
-
-* code during the last toggle cycle, and after the toggle has stopped at code 15
 meas tran toggle_low avg offset from=219.15u to=219.25u
 meas tran toggle_high avg offset from=219.65u to=219.75u
 meas tran after_toggle avg offset from=235u to=240u
