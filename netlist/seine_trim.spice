@@ -16,7 +16,7 @@ xcrail vlo  VSS cap_cmim w=20u l=20u                         $ on VSS, so a fast
 
 * A pin reaches the bit logic only through xmpin, and the inverters run between VDD and vlo.
 * No gate in the pin stage then sees more than VDD - vlo or vlo, 2.2 V at most.
-* Open pins read code 16, the untrimmed zero: TRIM4 is pulled up hard enough to beat xmkeep4
+* Open pins read code 16, the untrimmed zero. TRIM4 is pulled up hard enough to beat xmkeep4
 * after the pin was driven low, and the other pins are pulled down.
 
 * bit 4, 16 units
@@ -28,7 +28,7 @@ xmi2p4  gb4 ga4  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n4  gb4 ga4  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa4   sa    ga4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ one finger a unit, so every common source sits at the same level
 xmsb4   sb    gb4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ same as xmsa4
-xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1   $ open pin high, 1.1 uA from 2 uA on xmref, three times what it takes to flip a kept t4
+xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1   $ open pin high, 1.1 uA at tt and 0.83 uA at ss_cold, over twice what it takes to flip a kept t4
 xmu4_01 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ unit, 20 um2 for about 0.7 % current sigma, long L holds it within 0.3 %/V
 xmu4_02 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmu4_03 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1

@@ -22,7 +22,7 @@ def bit_block(k):
     L.append(f"xmsb{k}   sb    gb{k}  cs{k}  VDD sg13_hv_pmos {sw}" + ("   $ same as xmsa4"))
     if first:
         L.append("xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1"
-                 "   $ open pin high, 1.1 uA from 2 uA on xmref, three times what it takes to flip a kept t4")
+                 "   $ open pin high, 1.1 uA at tt and 0.83 uA at ss_cold, over twice what it takes to flip a kept t4")
     else:
         L.append(f"xmpd{k}   TRIM{k} nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1"
                  + ("   $ open pin low, a copy of xmrd at 100 nA, and the keeper holds t3 once it is low"
@@ -59,7 +59,7 @@ out = [
 out += [
     "* A pin reaches the bit logic only through xmpin, and the inverters run between VDD and vlo.",
     "* No gate in the pin stage then sees more than VDD - vlo or vlo, 2.2 V at most.",
-    "* Open pins read code 16, the untrimmed zero: TRIM4 is pulled up hard enough to beat xmkeep4",
+    "* Open pins read code 16, the untrimmed zero. TRIM4 is pulled up hard enough to beat xmkeep4",
     "* after the pin was driven low, and the other pins are pulled down.",
     "",
 ]
