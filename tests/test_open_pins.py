@@ -23,7 +23,7 @@ def offset(code):
 
 def deck_with(*swaps):
     """benches/open_pins.sp with the buffer replaced by the ideal stand-in, its own arithmetic kept.
-    Each swap replaces one line of the stand-in."""
+    Each swap is an (old, new) replacement in the stand-in's text."""
     lines = (ROOT / "benches/open_pins.sp").read_text().splitlines()
     kept = [line for line in lines[1:] if not line.lower().startswith(("x", ".include"))]
     circuit = (CASES / "open_pins_ideal.spice").read_text()
