@@ -288,9 +288,12 @@ made, read from the GDS, the extraction and the sign-off report.
        98 pF at tt. Restoring it is later work, with a row of its own.
      - ``make load-margin``, ``doc/results/load_margin.txt``
 
-Findings R27 to R36 concern the plans of the low range and of the protections at the pins,
-neither of which is built yet. They were found on stand-in circuits and a trial clamp, and
-no part of the present buffer covers them.
+Findings R27 to R36 concern the plans of the low range and of the protections at the pins.
+They were found on stand-in circuits and a trial clamp. Of them only R35 is built: a
+pull-up of 0.83 to 1.69 uA on TRIM4, taken from the trim DAC's own reference, beats the pin
+keeper, and pull-downs of 80 to 162 nA hold TRIM3 to TRIM0, so open pins read code 16
+(``open_pins`` bench and row, ``tests/test_open_pins.py``). The others stay on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

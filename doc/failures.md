@@ -270,3 +270,126 @@ where the first `tf` starts.
 Fix: the nulling bench keeps no nodesets. At ss_cold one of its operating points still
 converges through the transient fallback, which sign-off notes, and its figures equal
 those of the run with the fallback before (rz_gm2_min 1.795 worst, at ss_hot).
+
+## Protections at the pins that are not in this release
+
+The entries below, up to the supply monitor's, were met while building the output current
+limit, the isolation resistor with Cf and Cg, and the supply monitor. That work is drawn
+and simulated on the git branch `limit` (commit 74c8bc1), but it is not in this release:
+with the current limit in the core, the open-loop stage decks of the model bench find no
+DC operating point at ss_cold, so the model's THD agreement cannot be measured there. The
+rows it serves stay on `signoff/pending`.
+
+## Heavy capacitive load left 40.8 degrees
+
+With 100 pF beside the rated load the loop's margin was 40.8 to 50.4 degrees on the drawn
+core, because the output pole, gm2 over the whole load, sat near the 6.8 MHz crossover.
+
+Cause: the load's capacitance sat inside the Miller loop and inside the feedback path.
+
+Fix: a 180 Ohm rppd (xriso) between the output pair and OUT, Cc returned to the pair side,
+4 pF from the pair side to FB and 4 pF from FB to VSS (xcf, xcg). The isolation resistor
+alone lowered the margin, as the plan said; with both capacitors the schematic gives 64.1 to
+68.9 degrees with 100 pF and 47.9 to 60.9 degrees with 1 nF. Settling of a 1 V step rose
+from about 200 to 380 ns, because the feedback hands over from the pair side to OUT through
+the divider and 8 pF.
+
+## A follower clamp on gp could not fold back
+
+The first current limit clamped each gate with a follower whose gate came from a small
+replica diode stack. It held a 1 Ohm short at 3.9 to 7.8 mA, but a release from a short to
+VSS overshot a 0.5 V target by up to 484 mV.
+
+Cause: the NMOS follower on gp needs its gate about 1.1 V above its source, with its body
+on VSS, so the highest level it can hold gp at is VDD - 1.17 V, which is a 3 to 4 mA
+limit. A fold-back to near the quiescent level would have needed a gate above VDD.
+
+Fix: each side compares a sense finger's current (xmcs, xmds) with a reference current and
+pulls its gate towards the rail it came from (xmcu, xmdu) while the sense current is
+larger. A timer switches off most of the reference after about 0.8 us of limiting.
+
+## The limiting loop rang while folded
+
+Folded back, the PMOS limit swung between 0.17 and 2.2 mA at ff_hot.
+
+Cause: the loop from gp through the sense mirror to limit_p and back through xmcu has two
+high-impedance nodes and no dominant pole.
+
+Fix: about 0.1 pF from limit_p to gp (xcmp), and the same from limit_n to gn (xcmn), as
+Miller capacitors around the pull devices.
+
+## The fold-back latched with OUT at 0.66 V
+
+At tt with a 0.5 V target the buffer settled at 0.66 V from power-up, with the NMOS side
+folded back.
+
+Cause: the NMOS sense finger was 0.3 um wide and read up to 2.4 times its width ratio
+(narrow-width effect), and it sees a saturated drain while xmno at 0.5 V out does not. Its
+folded limit was then below what the NMOS must sink at 0.5 V out against the load and the
+PMOS side's idle current, so the folded state held itself.
+
+Fix: the sense fingers are 1.4 um wide (they also need that width for their bands in the
+layout), and the folded levels were set at about 0.7 mA on the PMOS side and 0.8 mA on the
+NMOS side at tt. The short bench now prints OUT against 2 INP before the short and after the
+release, so a latched state cannot pass as a good release.
+
+## Wider sense fingers raised the release pulse to 186 mV
+
+Drawn at 1.4 um, the sense fingers read more current per output current than the 0.3 um
+ones, and the folded limits rose to 1.0 to 1.7 mA. The release moved OUT by up to 186 mV
+past its target.
+
+Cause: the release pulse grows fast with the held current, because the loop needs about
+50 ns to take the gate back from the folded level.
+
+Fix: xmcs 1 um long and xmdr 12 um long, so the held current is 0.55 to 1.1 mA and the
+largest move past the target is 30 mV (short bench on the schematic core).
+
+## The open-loop DC operating point stopped converging with the supply monitor
+
+The supply monitor (a VDD/2 divider of long PMOS diodes, a comparator against a copy of the
+reference, a reference check and a strong PMOS hold on gp) met its rows on the schematic
+core on its own: OUT moved at most 19.2 mV above its target after the dips and recovered
+within 2.05 us. Merged with the current limit and the isolation resistor, the whole buffer's
+operating point failed Newton, gmin stepping and source stepping at every corner, and
+ngspice's transient fallback then left the reference in its zero-current state (startup),
+the hold on (nulling, with its 1 F short at the pair side) or no solution at all (THD, trim
+and 14 of 30 offset samples).
+
+Cause: not found. Replacing any one of the kit's rppd resistors with an ideal resistor, or
+changing the hold device's size, makes the operating point converge at some corners and not
+at others, and Newton ends on NaN at every node. Nodesets at the solution, rshunt, pivot
+tolerances and KLU did not make it converge at every corner. A power-up operating point
+(`optran` with a 2 us supply ramp) gives the right state, but a DC sweep after it returns
+zeros, which the nulling bench and the model's transfer deck need.
+
+Fix: none yet. The supply monitor is not in the buffer, and its rows supply_dip and
+supply_recovery stay on `signoff/pending`. Its circuit is commit 31a9c5e's seine_bias.
+
+## A 250 nA pull-up on TRIM4 lost to the keeper
+
+A pull-up of w=2u l=6u (250 nA) left an open TRIM4 at 2.28 V at ss_cold, read as low, so
+the open code was 0, both from power-up and after the pin was let go.
+
+Cause: the pin keeper xmkeep4 holds a low t4, and the pull current flows through xmpin4
+into it.
+
+Fix: xmpu4 w=2u l=2u, 0.83 uA at ss_cold and 1.1 uA at tt. At l=4u (385 nA) it still works,
+so the margin is better than two.
+
+## A dead output read as a good open-pin offset
+
+At 0.75 V in, an output that does not drive sits at 1.5 V on the load, which reads as 0 mV
+offset in every open-pin case and passes the row.
+
+Fix: the open-pin bench prints its figures only when code 16 lies a trim step (0.35 to
+1.4 mV) above code 15.
+
+## The level-shift delay was measured on pumped edges
+
+The first open-pin deck timed the pin's level shift on the 20th edge of a 1 MHz toggle. At
+ss_cold bit 4 stops following after the first edge, because the toggle pumps vlo, so the
+measurement found nothing and voided the run.
+
+Fix: the delay is timed on the single code changes at 60 and 80 us, and the toggle's code
+error is printed as a figure of its own.
