@@ -100,6 +100,7 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 | Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | 10.61 mV | tt |
 | Mean trim step | 0.55 to 0.75 mV | 0.707 mV | 0.707 mV | tt |
 | PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.4 dB | tt |
+| Offset with every trim pin open, against code 16 | 0.35 mV max | | 0.000 mV | every corner |
 | Model against transistors, THD at 100 kHz | 3 dB max | | 0.22 dB | ss_hot |
 | Model's harmonic estimator against an FFT | 1 dB max | | 0.84 dB | ff_hot |
 | THD at 20 kHz (stretch), model | -70 dB max | | -92.7 dB | ff_hot |
@@ -281,6 +282,15 @@ devices, so no gate sees the whole supply. Because a pin passes into the VDD-to-
 domain through a PMOS, a high pin must come within that device's threshold of VDD, which
 static CMOS levels from the same supply meet.
 
+Open pins read code 16. TRIM4 is pulled up by xmpu4 (w=2u l=2u, 0.83 uA at ss_cold and
+1.1 uA at tt, a mirror of the DAC's reference) and TRIM3 to TRIM0 are pulled down by copies
+of xmrd (80 to 162 nA). A pin left low by its keeper needs 310 to 367 nA to flip, so the
+pull-up has better than twice that at ss_cold; a 250 nA version (l=6u) lost to the keeper
+there. The open-pin bench drives code 16 through 1 kOhm with 10 ns edges, then reads the
+offset with every pin open after a 2 us and a 200 us supply ramp and after pins driven to
+code 15 are let go by bench switches; each reading equals code 16 within 0.001 mV at every
+corner (run A).
+
 ### Device voltages
 
 The stress benches take the terminal voltages of all 131 MOS devices of the buffer and
@@ -403,9 +413,18 @@ part of the project. Its last line decides, and only `SIGNOFF PASS` is signed of
 `signoff/seine_core.toml` signs off the drawn core alone (DRC, LVS, extraction and the
 output-stage row) and ends in `SIGNOFF PASS`. `signoff/seine_drive.toml` signs off the
 buffer, with the model, and ends in `SIGNOFF PASS` too: every row of the specification
-is built and met, and `signoff/pending` is empty. CI fails on any other verdict than
-`SIGNOFF PASS` or `SIGNOFF OPEN`, so a row once met fails it when missed, and a row that
-is not met or not built would have to stand in `signoff/pending` with its reason.
+is built and met. CI fails on any other verdict than `SIGNOFF PASS` or `SIGNOFF OPEN`, so a
+row once met fails it when missed, and a row that is not met or not built stands in
+`signoff/pending` with its reason.
+
+`signoff/pending` holds five rows of the project's own that are not built: short_current
+and short_release (the output current limit with its fold-back), supply_dip and
+supply_recovery (the supply monitor), and load_margin (the isolation resistor with Cf and
+Cg). The limit and the compensation are drawn and simulated on the git branch `limit`, but
+with the limit in the core the model's open-loop stage decks find no operating point at
+ss_cold, and the supply monitor broke the buffer's operating point at every corner
+(`doc/failures.md`). Open trim pins, the fifth protection, are built and held by the
+`open_pins` row.
 
 Planted faults, each a patch that sign-off applies to a copy of the project:
 

@@ -26,10 +26,12 @@ model (model), and the run that made it.
 | VSS | supply | ground |
 | INP | input | signal input, 0.25 to 1.25 V |
 | OUT | output | 2 x INP, 0.5 to 2.5 V |
-| TRIM4 to TRIM0 | digital input | offset trim code, TRIM4 the most significant bit; code 16 is the zero |
+| TRIM4 to TRIM0 | digital input | offset trim code, TRIM4 the most significant bit; code 16 is the zero, and open pins read code 16 |
 
 A high trim pin passes into the bit logic through a PMOS, so it must come within that
-device's threshold of VDD, which static CMOS levels from the same supply meet.
+device's threshold of VDD, which static CMOS levels from the same supply meet. TRIM4 is
+pulled up with 0.83 to 1.69 uA and TRIM3 to TRIM0 are pulled down with 80 to 162 nA, so a
+driver must sink or source that much, and every pin left open reads code 16.
 
 ## Operating conditions
 
@@ -125,6 +127,22 @@ The trim yield, from the model's Monte Carlo of the same procedure over 300 mism
 samples at tt (`make yield`, `doc/results/yield.txt`), is 100 %, with the largest residual
 0.371 mV. On the 30 seeds that both share, the model and the transistors pick the same
 code every time and their trimmed offsets differ by at most 8.4 uV.
+
+### Open trim pins
+
+With every pin open the offset equals that of code 16 driven, within 0.001 mV at every
+corner, both from a 2 us and a 200 us supply ramp and after pins driven to code 15 are let
+go (`open_pins` bench, run A). Code 16 driven reads -0.17 mV at tt, -0.12 mV at ss_cold,
+-0.30 mV at ff_hot and -0.17 mV at ss_hot, and one step (15 to 16) is 0.71 mV at tt.
+
+The pins' level shift is slowest at ss_cold, where a pin edge reaches the switch gates in
+4.8 to 6.4 ns when it rises and 142 to 210 ns when it falls. A 1 MHz toggle of a pin pumps
+the local rail vlo from 0.91 to 1.69 V there, and bit 4 then stops following until the
+toggling ends, so the pins must be static while the buffer is in use, as the production
+trim holds them. When driven pins are let go, TRIM4 rises in about 3 us and TRIM3 to
+TRIM0 fall in about 8 us, so for about 5 us the code passes through 31 (+10.5 mV at the
+input) before it settles at 16. No row covers these; they come from the open-pin bench's
+own runs at the four corners (`signoff sim signoff/seine_drive.toml open_pins`).
 
 ![Offset before and after trim](offset_histogram.png)
 
