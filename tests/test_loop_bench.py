@@ -1,16 +1,13 @@
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import deck_runner
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "tools"))
 
-import spice_corner  # noqa: E402
 
 # the first measurement of the loop bench before it read A_d, kept to show what it gave
 CLOSED_LOOP_CONTROL = """.control
@@ -37,17 +34,7 @@ def deck_with(case, vout=1.5, control=None, amplifier=None):
 
 
 def run(tmp_path, text):
-    (tmp_path / "loop.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, spice_corner.problems(done.stdout, done.stderr)
+    return deck_runner.run(tmp_path, "loop", text)
 
 
 def test_ideal_loop_bench_is_wired_like_the_deck():

@@ -1,16 +1,12 @@
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+import deck_runner
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "tools"))
 
-import spice_corner  # noqa: E402
 
 # offset of the stand-in at code 16 and its step, in mV
 BASE = 0.25
@@ -34,17 +30,7 @@ def deck_with(*swaps):
 
 
 def run(tmp_path, text):
-    (tmp_path / "open_pins.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", "open_pins.sp"], cwd=tmp_path, env=environment, capture_output=True,
-                          text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, spice_corner.problems(done.stdout, done.stderr)
+    return deck_runner.run(tmp_path, "open_pins", text)
 
 
 # a pin that is pulled the wrong way, or that only its stand-in's 1 nF holds
