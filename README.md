@@ -111,7 +111,10 @@ extracted core; run S does not run it. The offset figures of runs A and S differ
 the extracted core has its own mismatch draw. Both were measured on the same 30 seeds.
 Run A is the clean-clone CI run of commit 76e9c4f, and run S is the record at commit
 967d76a, before the loop and THD benches gained their nodesets on the reference (which
-moved no figure of run A but the THD floor margin, by 0.1 dB).
+moved no figure of run A but the THD floor margin, by 0.1 dB). The open-pin row is from the
+clean-clone CI run of commit 925f856, whose trim DAC carries the open-pin pulls. There every
+other row reads as in run A except the offset's 30 samples, which draw their mismatch
+afresh with the new devices: untrimmed sigma 2.06 mV, trimmed offset at most 0.328 mV.
 
 The open-loop gain is the amplifier's differential gain A_d, read as -v(OUT) / v(INN) at
 1 Hz from the loop bench's voltage injection with INP at AC ground. That reads
@@ -403,8 +406,8 @@ cores that `make schematic`, `make blocks` and `make crossings` use.
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone with an empty HOME it took 513 s of wall time on 8 cores, with the planted
-faults included.
+clean clone with an empty HOME it took 586 s of wall time on 8 cores at commit 925f856,
+with the planted faults included.
 
 ## Sign-off
 

@@ -117,6 +117,10 @@ flows into FOLD_B, so code 16 is the zero and the offset rises with the code.
 | trimmed, read at -40 C | -0.01 mV | 0.41 mV | -0.56 mV | +0.94 mV | 2 |
 | trimmed, read at 105 C | -0.07 mV | 0.56 mV | -0.99 mV | +1.24 mV | 8 |
 
+The table is from run A at commit 76e9c4f. In the CI run of commit 925f856, whose trim
+DAC carries the open-pin pulls, the 30 samples draw their mismatch afresh: the untrimmed
+sigma is 2.06 mV and the trimmed offset at most 0.328 mV.
+
 The production codes run from 11 to 21 (`make datasheet-data`, `doc/results/datasheet_data.txt`). The trim step follows the reference current over
 temperature (0.55 mV at ss_cold, 0.95 mV at ff_hot, from the model bench of run A) while
 the offset it cancels comes mostly from threshold mismatch, so a part trimmed at 27 C
