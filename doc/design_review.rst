@@ -286,7 +286,8 @@ made, read from the GDS, the extraction and the sign-off report.
      - Recorded, not mended in this round: with 100 pF beside the rated load the margin
        is 40.8 to 50.4 degrees, and 45 degrees holds up to 76 pF at the hot corners and
        98 pF at tt. Restoring it is later work, with a row of its own.
-     - ``make load-margin``, ``doc/results/load_margin.txt``
+     - ``make load-margin``, ``doc/results/load_margin.txt``; the row ``load_margin``
+       on ``signoff/pending``, not built
 
 Findings R27 to R36 concern the plans of the low range and of the protections at the pins.
 They were found on stand-in circuits and a trial clamp. Of them only R35 is built: a

@@ -252,8 +252,9 @@ The specification rates 20 pF. With heavier loads beside it the margin falls, be
 | ff_hot | 40.8 deg | 76 pF |
 | ss_hot | 40.8 deg | 76 pF |
 
-The margin is lowest at 2.5 V out, where the output pole falls with the load. No row
-holds it yet.
+The margin is lowest at 2.5 V out, where the output pole falls with the load. The
+load_margin row (45 degrees minimum with 100 pF more) is not built and stands on
+`signoff/pending`.
 
 ### Operating point
 
