@@ -12,9 +12,9 @@ rsrc src inp 1k
 * the top's blocks, wired as in seine_drive with the loop opened at FB
 xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 xinput   vdd 0 ib_input inp inn fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
 xtrim    vdd 0 vdd 0 0 0 0 ib_trim fold_a fold_b seine_trim
-xdivider out fb 0 seine_divider
+xdivider out fb 0 drive seine_divider
 
 * Tian probe, voltage and current injection at the same break
 vprobe fb inn dc 0 ac 1
@@ -26,8 +26,11 @@ cload out mid {20p + cextra}
 vmid mid 0 1.5
 
 * The nodesets keep the operating point off the reference's zero-current solution, which
-* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist.
+* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist, and
+* start the loop at its level, without which every stepping fails at ss_cold once the
+* isolation resistor is in.
 .nodeset v(xbias.ref_res)=0.2 v(xbias.ref_gate_n)=1.0 v(xbias.ref_gate_p)={vdd-1.2}
+.nodeset v(out)={vout} v(drive)={vout} v(fb)={vout/2} v(inn)={vout/2}
 
 .option method=gear reltol=1e-4
 .control

@@ -20,8 +20,11 @@ vmid mid 0 1.5
 * The operating point runs at the dc value, the full supply, and gives the nominal
 * reference level at this corner. The nodesets keep it off the zero-current solution,
 * which the drawn core's off dummies at OUT, sp and sn let gmin and source stepping fall
-* into at ss_cold. The transient starts from 0 V (uic) and gets no such help.
+* into at ss_cold. The loop's own nodesets take it off the transient fallback at ss_cold,
+* which it needs once the isolation resistor is in. The transient starts from 0 V (uic) and
+* gets no such help.
 .nodeset v(xdut.xbias.ref_res)=0.2 v(xdut.xbias.ref_gate_n)=1.0 v(xdut.xbias.ref_gate_p)={vdd-1.2}
+.nodeset v(out)=2.0 v(xdut.drive)=2.0 v(xdut.fb)=1.0
 
 .option method=gear reltol=1e-4
 .control

@@ -16,8 +16,10 @@ cload out mid 20p
 vmid mid 0 1.5
 
 * The nodesets keep the operating point off the reference's zero-current solution, which
-* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist.
+* gmin and source stepping reach at ss_cold with the drawn core's dummies in the netlist, and
+* start the loop at its level, which they miss at ss_cold once the isolation resistor is in.
 .nodeset v(xdut.xbias.ref_res)=0.2 v(xdut.xbias.ref_gate_n)=1.0 v(xdut.xbias.ref_gate_p)={vdd-1.2}
+.nodeset v(out)=1.5 v(xdut.drive)=1.5 v(xdut.fb)=0.75
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control

@@ -1,6 +1,6 @@
 * seine_core: summing stage, floating class-AB control, output pair and Miller branch
 
-.subckt seine_core VDD VSS FOLD_A FOLD_B OUT IB_CORE_P IB_CORE_N
+.subckt seine_core VDD VSS FOLD_A FOLD_B OUT DRIVE IB_CORE_P IB_CORE_N
 
 * NMOS reference from IB_CORE_N (10 uA in)
 xmnb   IB_CORE_N IB_CORE_N VSS VSS sg13_hv_nmos w=12u l=6u ng=1   $ one finger of the folding sinks, so the 1:4 ratio is exact
@@ -47,17 +47,20 @@ xmsn2  vab_n vab_n sn VSS sg13_hv_nmos w=4u l=1u ng=1  $ wider than xmab_n, as x
 xmsni  vab_n IB_CORE_P VDD VDD sg13_hv_pmos w=8u l=4u ng=2   $ 10 uA, copy of xmpb
 
 * output pair
-xmpo   OUT gp  VDD VDD sg13_hv_pmos w=390u l=0.5u ng=30 $ 0.15 V overdrive at 2.5 V out with the load
-xmno   OUT gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.5 V out with the load
+xmpo   DRIVE gp  VDD VDD sg13_hv_pmos w=390u l=0.5u ng=30 $ 0.15 V overdrive at 2.5 V out with the load
+xmno   DRIVE gn  VSS VSS sg13_hv_nmos w=135u l=0.6u ng=30 $ 0.15 V overdrive at 0.5 V out with the load
 
 * dummy fingers on each side of the replicas, which share the output rows' diffusion; gates on the rail
-xdpo1  OUT VDD VDD VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmpo's OUT and xmsp1's VDD column
-xdpo2  sp  VDD OUT VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmsp1's drain and xmpo's OUT column
-xdno1  OUT VSS VSS VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmno's OUT and xmsn1's VSS column
-xdno2  sn  VSS OUT VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmsn1's drain and xmno's OUT column
+xdpo1  DRIVE VDD VDD VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmpo's drain and xmsp1's VDD column
+xdpo2  sp  VDD DRIVE VDD sg13_hv_pmos w=13u l=0.5u ng=1  $ between xmsp1's drain and xmpo's drain column
+xdno1  DRIVE VSS VSS VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmno's drain and xmsn1's VSS column
+xdno2  sn  VSS DRIVE VSS sg13_hv_nmos w=4.5u l=0.6u ng=1 $ between xmsn1's drain and xmno's drain column
 
 * Miller branch
 xrz    gp  m   VSS rppd w=2u l=2.4u b=0               $ keeps Rz gm2 above 1 at the smallest output gm, the nulling row
-xcc    m   OUT cap_cmim w=31.6u l=31.6u               $ 1.5 pF, sets GBW with gm1
+xcc    m   DRIVE cap_cmim w=31.6u l=31.6u             $ 1.5 pF, sets GBW with gm1; on the pair side, so the load stays outside the Miller loop
+
+* load isolation, the divider taps OUT
+xriso  DRIVE OUT VSS rppd w=12u l=8u b=0               $ 180 Ohm parts a heavy load from the output pole; 12 um carries 10 mA at 1.2 mA/um
 
 .ends seine_core

@@ -1,6 +1,6 @@
-* seine_divider: gain-setting divider, Rf and Rg of 20 kOhm from eight equal segments each
+* seine_divider: gain-setting divider, Rf and Rg of 20 kOhm from eight equal segments each, and its capacitive twin from DRIVE
 
-.subckt seine_divider OUT FB VSS
+.subckt seine_divider OUT FB VSS DRIVE
 
 * Rf, OUT to FB
 xrf1 OUT f1  VSS rppd w=1u l=9.4u b=0   $ 2.5 kOhm unit, same as every segment
@@ -21,6 +21,11 @@ xrg5 g4  g5  VSS rppd w=1u l=9.4u b=0
 xrg6 g5  g6  VSS rppd w=1u l=9.4u b=0
 xrg7 g6  g7  VSS rppd w=1u l=9.4u b=0
 xrg8 g7  VSS VSS rppd w=1u l=9.4u b=0
+
+* Cf and Cg halve DRIVE at high frequency as Rf and Rg halve OUT at DC, so above about
+* 2 MHz the loop is taken from the pair side of the isolation resistor
+xcf DRIVE FB cap_cmim w=51.6u l=51.6u   $ 4 pF, its corner with Rf || Rg sits well below the 7 MHz crossover
+xcg FB  VSS  cap_cmim w=51.6u l=51.6u   $ equal to xcf, as Rg equals Rf
 
 * wire load
 xwfb FB VSS cparasitic c=10f

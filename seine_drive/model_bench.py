@@ -44,9 +44,9 @@ rsrc src inp 1k
 * the top's blocks with the loop opened at FB, code 16
 xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 xinput   vdd 0 ib_input inp inn fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
 xtrim    vdd 0 vdd 0 0 0 0 ib_trim fold_a fold_b seine_trim
-xdivider out fb 0 seine_divider
+xdivider out fb 0 drive seine_divider
 
 * voltage and current injection at the same break
 vprobe fb inn dc 0 ac 1
@@ -80,14 +80,19 @@ xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 vtrim    vdd ib_trim 0
 vin      inp 0 0.75
 xinput   vdd 0 ib_input inp inp fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
-xdivider out fb 0 seine_divider
+xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
+xdivider out fb 0 drive seine_divider
 
 * DC servo onto FOLD_A
 eservo deviation 0 out mid 1000
 rservo deviation hold 1meg
 cservo hold 0 1
 bservo fold_a 0 i = 5u * tanh(v(hold))
+
+* The nodesets start the operating point at the idle state, which the transfer deck's
+* stepping misses at tt and ss_cold once the isolation resistor is in.
+.nodeset v(out)=1.5 v(drive)=1.5 v(hold)=0
+.nodeset v(xbias.ref_res)=0.2 v(xbias.ref_gate_n)=1.0 v(xbias.ref_gate_p)={{vdd-1.2}}
 """
 
 STAGE = """* model stage: the output stage driven at FOLD_B with Cc in place, as the output-stage block bench
@@ -103,9 +108,9 @@ icancel 0 fold_b pwl(0 1u 1n 0)
 .control
 * drive sized for 1 V peak at OUT
 ac lin 1 {frequency} {frequency}
-let drive = 1 / mag(v(out))
-alter @isig[sin] = [ 0 $&drive {frequency} 0 0 90 ]
-alter @icancel[pwl] = [ 0 $&drive 1n 0 ]
+let amplitude = 1 / mag(v(out))
+alter @isig[sin] = [ 0 $&amplitude {frequency} 0 0 90 ]
+alter @icancel[pwl] = [ 0 $&amplitude 1n 0 ]
 
 save v(out)
 tran {step} {stop} 0 {max_step}
@@ -136,6 +141,10 @@ alter eservo gain = 0
 dc isig -30n 30n 5p
 wrdata {output} v(xcore.gp) v(out)
 
+* The servo is back for the AC runs. Its 1 F filter holds it open at these frequencies, and
+* with it their operating point is the first one, which the frozen servo leaves ill-posed.
+alter ifrozen dc = 0
+alter eservo gain = 1000
 alter isig acmag = 1
 ac dec 40 10k 10meg
 let drive_ratio = v(out) / v(xcore.gp)
@@ -156,8 +165,8 @@ FORWARD = """* model forward: the loop opened at INN, driven through the input p
 * Both inputs carry the closed loop's 0.5 V common mode, and INP the error voltage that gives 1 V
 * peak at OUT. The error starts as a cosine for the same reason as the stage's drive.
 vsrc src 0 dc 0.75 sin(0.75 0.5 {frequency} 0 0 0)
-verror drive src dc 0 ac 1 sin(0 1m {frequency} 0 0 90)
-vcancel start drive pwl(0 -1m 1n 0)
+verror error src dc 0 ac 1 sin(0 1m {frequency} 0 0 90)
+vcancel start error pwl(0 -1m 1n 0)
 rsrc start inp 1k
 vfb fb_level 0 dc 0.75 sin(0.75 0.5 {frequency} 0 0 0)
 
@@ -170,15 +179,15 @@ bservo inn fb_level v = 20m * tanh(v(hold))
 * the top's blocks, code 16, with the divider loading OUT only
 xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 xinput   vdd 0 ib_input inp inn fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
 xtrim    vdd 0 vdd 0 0 0 0 ib_trim fold_a fold_b seine_trim
-xdivider out fb 0 seine_divider
+xdivider out fb 0 drive seine_divider
 
 .option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 rshunt=1e15
 .control
 * error voltage sized and phased for 1 V peak at OUT
 ac lin 1 {frequency} {frequency}
-let gain = v(out) / v(drive, src)
+let gain = v(out) / v(error, src)
 let amplitude = 1 / mag(gain)
 let phase = -cph(gain) * 180 / pi
 let first = -amplitude * sin(phase * pi / 180)

@@ -65,7 +65,7 @@ cload{k} out{k} mid 20p
 
 # the divider alone at the output's mid-scale level, for its resistance
 DIVIDER = """vcheck dout 0 1.5
-xcheck dout dfb 0 seine_divider
+xcheck dout dfb 0 dout seine_divider
 """
 
 TAIL = """
@@ -140,7 +140,8 @@ def buffers_deck(title, header, netlist, supply, copies, codes, nodeset=None, ev
     steps = []
     for code in codes:
         steps += code_steps(code, supply) + ["op", f"write code{code}.raw"]
-    options = "" if nodeset else " klu"
+    # The 1 POhm shunt keeps the nominal deck's code 15 off the transient fallback at ss_cold.
+    options = " rshunt=1e15" if nodeset else " klu"
     return head + "".join(buffers) + TAIL.format(options=options, steps="\n".join(steps))
 
 
@@ -354,11 +355,19 @@ def noise_run(folder, header, netlist, supply):
     return noise_figures(folder, header_temperature(header.read_text()), divider_resistance(folder))
 
 
+def idle_nets(supply):
+    """The nominal buffer's loop and reference near their levels at code 16. Without them gmin
+    stepping fails at ff_hot once the isolation resistor is in, though source stepping then solves."""
+    return {"out0": 1.5, "xdut0.drive": 1.5, "xdut0.fb": 0.75, "xdut0.xbias.ref_res": 0.2,
+            "xdut0.xbias.ref_gate_n": 1.0, "xdut0.xbias.ref_gate_p": supply - 1.2}
+
+
 def trim_run(folder, header, netlist, supply):
     """The nominal buffer at several codes: the mV per amp of steered current, the pair gm and nets
     at code 16, and a check of the bit-current model at the major carry, where all five bits change."""
     title = "model: nominal buffer at several trim codes"
-    simulate(prepare(folder), "trim", buffers_deck(title, header, netlist, supply, 1, TRIM_CODES, everything=True))
+    deck = buffers_deck(title, header, netlist, supply, 1, TRIM_CODES, nodeset=idle_nets(supply), everything=True)
+    simulate(prepare(folder), "trim", deck)
     ((offsets, currents, gm),) = buffer_samples(folder, 1, TRIM_CODES)
     gain = model.trim_gain(offsets[0], offsets[31], currents)
     weights = model.bit_weights(currents, gain)

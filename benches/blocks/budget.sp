@@ -16,9 +16,9 @@ vsrc src 0 0.75
 rsrc src inp 1k
 xbias    vdd_bias  0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 xinput   vdd_input 0 ib_input inp fb fold_a fold_b seine_input
-xcore    vdd_core  0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xcore    vdd_core  0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
 xtrim    vdd_trim  0 vdd 0 0 0 0 ib_trim fold_a fold_b seine_trim
-xdivider out fb 0 seine_divider
+xdivider out fb 0 drive seine_divider
 rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5

@@ -12,8 +12,8 @@ xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 vtrim    vdd ib_trim 0
 vin      inp 0 0.75
 xinput   vdd 0 ib_input inp inp fold_a fold_b seine_input
-xcore    vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
-xdivider out fb 0 seine_divider
+xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
+xdivider out fb 0 drive seine_divider
 
 * Signal current into FOLD_B, the way the pair drives the gates. It starts as a cosine,
 * because Cc integrates it and a sine start would leave OUT a whole amplitude off centre.
@@ -44,10 +44,10 @@ vmid mid 0 1.5
 .control
 * drive sized for 1 V peak at OUT
 ac lin 1 100k 100k
-let drive = 1 / mag(v(out))
-alter @isig[sin] = [ 0 $&drive 100k 0 0 90 ]
-alter @icancel[pwl] = [ 0 $&drive 1n 0 ]
-print drive
+let amplitude = 1 / mag(v(out))
+alter @isig[sin] = [ 0 $&amplitude 100k 0 0 90 ]
+alter @icancel[pwl] = [ 0 $&amplitude 1n 0 ]
+print amplitude
 
 save v(out)
 tran 2n 60u 0 5n

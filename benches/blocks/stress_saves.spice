@@ -2,13 +2,13 @@
 * Typed out by python3 -m seine_drive.stress --write-saves. Regenerate it after a netlist change.
 .control
 save v(inp)
-save v(out)
 save v(t0)
 save v(t1)
 save v(t2)
 save v(t3)
 save v(t4)
 save v(vdd)
+save v(xdut.drive)
 save v(xdut.fb)
 save v(xdut.fold_a)
 save v(xdut.fold_b)

@@ -8,10 +8,11 @@ ibias_p ib_core_p 0 10u
 ibias_n vdd ib_core_n 10u
 ipair_a vdd fold_a 20u
 ipair_b vdd fold_b 20u
-xcore vdd 0 fold_a fold_b out ib_core_p ib_core_n seine_core
+xcore vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
 
-* the divider's 40 kOhm and the rated load
+* the divider's 40 kOhm, Cf in series with Cg from DRIVE, and the rated load
 rdivider out 0 40k
+cdivider drive 0 2p
 rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
@@ -33,10 +34,10 @@ bservo fold_a 0 i = 5u * tanh(v(hold))
 .control
 * drive sized for 1 V peak at OUT
 ac lin 1 100k 100k
-let drive = 1 / mag(v(out))
-alter @isig[sin] = [ 0 $&drive 100k 0 0 90 ]
-alter @icancel[pwl] = [ 0 $&drive 1n 0 ]
-print drive
+let amplitude = 1 / mag(v(out))
+alter @isig[sin] = [ 0 $&amplitude 100k 0 0 90 ]
+alter @icancel[pwl] = [ 0 $&amplitude 1n 0 ]
+print amplitude
 
 save v(out)
 tran 2n 60u 0 5n
