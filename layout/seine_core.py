@@ -38,6 +38,10 @@ RZ_W = 2.0
 RZ_L = 2.4
 CC_SIDE = 31.6
 
+# load isolation
+RISO_W = 12.0
+RISO_L = 8.0
+
 OUTPUT = "build/gds/seine_core.gds"
 LIBRARY = "SG13_dev"
 
@@ -84,7 +88,7 @@ WELL_MARGIN = 0.7
 TGO_MARGIN = 0.5
 MATCHED_WELL_MARGIN = 3.0
 RAILS = ("VDD", "VSS")
-WIDE_NETS = ("VDD", "VSS", "OUT")
+WIDE_NETS = ("VDD", "VSS", "DRIVE")
 
 
 def snap(value):
@@ -146,11 +150,13 @@ def via_stack(bottom, upper, x0, y0, x1, y1, cell=None):
         cuts(VIAS[level - 1], x0, y0, x1, y1, cell=cell)
 
 
-def place(name, params, x, y, cell=None):
+def place(name, params, x, y, cell=None, turns=0):
+    """A PCell at (x, y), turned counterclockwise by quarter turns."""
     pcell = layout.create_cell(name, LIBRARY, params)
     if pcell is None:
         raise RuntimeError("PCell %s not found in %s" % (name, LIBRARY))
-    (cell or top).insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x), snap(y))))
+    trans = db.DTrans(turns, False, db.DVector(snap(x), snap(y)))
+    (cell or top).insert(db.DCellInstArray(pcell.cell_index(), trans))
 
 
 def um(value):
@@ -252,29 +258,30 @@ def dummy(kind, finger, l, ng=1):
     return Strip("dummy", kind, finger, l, [rail] * ng, [rail] * (ng + 1))
 
 
-def output_strip(name, kind, finger, l, gate, replica, out):
+def output_strip(name, kind, finger, l, gate, replica, drain):
     """Output row as one diffusion: 15 + 15 output fingers around the replica finger, one
     gate-tied dummy on each side of it and two at each end.
 
     The output halves put their rail ends outward, so the end dummies have every terminal
-    on the rail and LVS drops them. The two dummies beside the replica go between OUT and
-    the rail and between the replica's drain and OUT, and stand in the netlist.
+    on the rail and LVS drops them. The two dummies beside the replica go between the
+    output drain and the rail and between the replica's drain and the output drain, and
+    stand in the netlist.
     """
     rail = "VDD" if kind == "p" else "VSS"
     half = 15
     gates = [rail] * 2 + [gate] * half + [rail, replica, rail] + [gate] * half + [rail] * 2
     columns = [rail, rail]
-    columns += [rail if i % 2 == 0 else out for i in range(half + 1)]
+    columns += [rail if i % 2 == 0 else drain for i in range(half + 1)]
     columns += [rail, replica]
-    columns += [out if i % 2 == 0 else rail for i in range(half + 1)]
+    columns += [drain if i % 2 == 0 else rail for i in range(half + 1)]
     columns += [rail, rail]
-    return Strip(name, kind, finger, l, gates, columns, bands=[rail, out])
+    return Strip(name, kind, finger, l, gates, columns, bands=[rail, drain])
 
 
 # Devices of the rows
 
-xmno = output_strip("xmno", "n", XMNO[0] / XMNO[2], XMNO[1], "gn", "sn", "OUT")
-xmpo = output_strip("xmpo", "p", XMPO[0] / XMPO[2], XMPO[1], "gp", "sp", "OUT")
+xmno = output_strip("xmno", "n", XMNO[0] / XMNO[2], XMNO[1], "gn", "sn", "DRIVE")
+xmpo = output_strip("xmpo", "p", XMPO[0] / XMPO[2], XMPO[1], "gp", "sp", "DRIVE")
 xmab_n_a, xmab_n_b = device("xmab_n", "n", XMAB_N, "gp", "vab_n", "gn", parts=2, matched=True)
 xmsn2_a, xmsn2_b = device("xmsn2", "n", XMSN2, "vab_n", "vab_n", "sn", parts=2, matched=True)
 xmn5_a, xmn5_b = device("xmn5", "n", XMN5, "dl", "vcn", "FOLD_A", parts=2)
@@ -303,7 +310,7 @@ MIRROR = Strip("xmp3/xmp4", "p", XMP3[0] / XMP3[2], XMP3[1],
 # the channel below it, above it, or both
 ROWS = [
     # NMOS output row with xmsn1, turned over so that its gates face the row above
-    ("no", "n", [xmno], dict(ring=True, flip=True, to_spines=["VSS", "OUT"]),
+    ("no", "n", [xmno], dict(ring=True, flip=True, to_spines=["VSS", "DRIVE"]),
      {"gn": "above", "sn": "above"}),
     # NMOS class-AB device and stack top, ABBA
     ("ab_n", "n", [dummy("n", xmsn2_a.finger, XMSN2[1]), xmab_n_a, xmsn2_a, xmsn2_b, xmab_n_b,
@@ -345,7 +352,7 @@ ROWS = [
      {"vab_p": "below", "gn": "below", "gp": "below", "IB_CORE_P": "below", "vcn": "below",
       "vab_n": "below", "VDD": "below", "sp": "above"}),
     # PMOS output row with xmsp1, ringed by its n-tap and then by a p-tap ring outside the well
-    ("po", "p", [xmpo], dict(ring=True, outer_ring=True, to_spines=["VDD", "OUT"]),
+    ("po", "p", [xmpo], dict(ring=True, outer_ring=True, to_spines=["VDD", "DRIVE"]),
      {"gp": "below", "sp": "below"}),
 ]
 
@@ -362,9 +369,9 @@ CHANNELS = {
     ("ab_p", "po"): ["sp", "gp"],
 }
 
-PORTS = ["VDD", "VSS", "FOLD_A", "FOLD_B", "OUT", "IB_CORE_P", "IB_CORE_N"]
+PORTS = ["VDD", "VSS", "FOLD_A", "FOLD_B", "OUT", "DRIVE", "IB_CORE_P", "IB_CORE_N"]
 PROBES = ["gp", "gn"]
-SPINES = ["gn", "IB_CORE_N", "IB_CORE_P", "gp", "VDD", "VSS", "OUT"]
+SPINES = ["gn", "IB_CORE_N", "IB_CORE_P", "gp", "VDD", "VSS", "DRIVE"]
 EDGE_PORTS = ["FOLD_A", "FOLD_B"]
 
 
@@ -843,7 +850,7 @@ cuts(VIA4, rz_x + 0.02, rz_y - 2.8, rz_x + RZ_W - 0.02, rz_y - 1.0)
 cuts(TOPVIA1, rz_x - 0.3, rz_y - 4.4, rz_x + RZ_W + 0.3, rz_y - 1.0,
      size=TOPCUT, space=TOPCUT_SPACE, enclosure=0.45)
 
-# substrate tie beside Rz, to the VSS spine on Metal4 under the OUT spine
+# substrate tie beside Rz, to the VSS spine on Metal4 under the DRIVE spine
 tie_x = rz_x + RZ_W + 1.5
 draw_tap("n", tie_x, rz_y - 1.5, tie_x + 1.0, rz_y + 3.9)
 via_stack(1, 4, tie_x + 0.1, rz_y + 0.2, tie_x + 0.9, rz_y + 1.0)
@@ -857,9 +864,35 @@ cc_top = rz_y - 4.4 - 3.0
 cc_y = cc_top - CC_SIDE
 place("cmim", {"w": um(CC_SIDE), "l": um(CC_SIDE)}, cc_x, cc_y)
 box(TOPMETAL1, rz_x - 0.3, cc_top - 1.0, rz_x + RZ_W + 0.3, rz_y - 1.0)
-out_x0, out_x1 = spines["OUT"]
-box(METAL5, out_x0, cc_y, cc_x - 0.6, cc_top)
-reach("OUT", cc_y, cc_top)
+drive_x0, drive_x1 = spines["DRIVE"]
+box(METAL5, drive_x0, cc_y, cc_x - 0.6, cc_top)
+reach("DRIVE", cc_y, cc_top)
+
+# Load isolation below Cc, level with the NMOS output row's drain band. It is turned on its
+# side so that the current runs straight from the DRIVE spine through the body to the OUT
+# pad, and its feeds are as wide as the body, for the 10 mA of a shorted output.
+riso_x = drive_x1 + 3.9
+riso_y = spine_span["DRIVE"][0]
+place("rppd", {"w": um(RISO_W), "l": um(RISO_L), "b": "0"}, riso_x + RISO_L, riso_y, turns=1)
+riso_y0, riso_y1 = riso_y + 0.02, riso_y + RISO_W - 0.02
+riso_end = riso_x + RISO_L
+
+box(METAL1, riso_x - 2.9, riso_y0, riso_x - 0.13, riso_y1)
+via_stack(1, 5, riso_x - 2.9, riso_y0, riso_x - 0.5, riso_y1)
+box(METAL5, drive_x0, riso_y0, riso_x - 0.5, riso_y1)
+reach("DRIVE", riso_y0, riso_y1)
+
+box(METAL1, riso_end + 0.13, riso_y0, riso_end + 2.9, riso_y1)
+via_stack(1, 5, riso_end + 0.5, riso_y0, riso_end + 2.9, riso_y1)
+pads = {"OUT": (riso_end + 0.5, riso_y0, riso_end + 2.9, riso_y1)}
+
+# substrate tie along the body, to the VSS spine on Metal4 under the DRIVE spine
+riso_tie_y = riso_y + RISO_W + 1.5
+draw_tap("n", riso_x, riso_tie_y, riso_end, riso_tie_y + 1.0)
+via_stack(1, 4, riso_x + 0.1, riso_tie_y + 0.1, riso_x + 0.9, riso_tie_y + 0.9)
+box(METAL4, vss_x0, riso_tie_y + 0.1, riso_x + 0.9, riso_tie_y + 0.9)
+cuts(VIA4, vss_x0, riso_tie_y + 0.1, vss_x1, riso_tie_y + 0.9)
+reach("VSS", riso_tie_y + 0.1, riso_tie_y + 0.9)
 
 # a spine that serves one channel only is still long enough for its label
 for net, (x0, x1) in spines.items():
@@ -870,7 +903,8 @@ for net, (x0, x1) in spines.items():
     box(METAL5, x0, y0, x1, y1)
 
 
-# Labels: ports and probes on the spines, FOLD_A and FOLD_B at the left edge, m on the top plate's feed
+# Labels: ports and probes on the spines, FOLD_A and FOLD_B at the left edge, OUT on its pad,
+# m on the top plate's feed
 def label(net, spec, text_spec, x0, y0, x1, y1):
     box(spec, x0, y0, x1, y1)
     text = db.DText(net, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
@@ -881,6 +915,9 @@ for net in PORTS + PROBES:
     if net in EDGE_PORTS:
         track = [t for t in placed_tracks[("sinks_b", "cascode_n")] if t[0] == net][0]
         label(net, (50, 2), (50, 25), 0.0, track[1], 1.0, track[2])
+        continue
+    if net in pads:
+        label(net, (67, 2), (67, 25), *pads[net])
         continue
     x0, x1 = spines[net]
     y0, y1 = spine_span[net]
