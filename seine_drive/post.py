@@ -89,14 +89,14 @@ def nulling_resistance(folder):
 def nulling_gm2(path):
     """gm2 and the quadrature share of the current into the short at one output level."""
     _, columns = read_table(path, 10)
-    gate, gate_n, node, out, short = (columns[2 * k] + 1j * columns[2 * k + 1] for k in range(5))
-    if gate.size != 1 or not all(np.isfinite(value[0]) for value in (gate, gate_n, node, out, short)):
+    gate, gate_n, node, drive, short = (columns[2 * k] + 1j * columns[2 * k + 1] for k in range(5))
+    if gate.size != 1 or not all(np.isfinite(value[0]) for value in (gate, gate_n, node, drive, short)):
         raise measure.MeasurementError(f"{path.name} holds no single finite AC point")
-    gate, gate_n, out, short = gate[0], gate_n[0], out[0], short[0]
-    if not abs(out) < 1e-3 * abs(gate):
-        raise measure.MeasurementError(f"{path.name}: OUT moves by {abs(out / gate):.3g} of gp, so it is not held")
+    gate, gate_n, drive, short = gate[0], gate_n[0], drive[0], short[0]
+    if not abs(drive) < 1e-3 * abs(gate):
+        raise measure.MeasurementError(f"{path.name}: DRIVE moves by {abs(drive / gate):.3g} of gp, so it is not held")
 
-    # gp rising takes current out of OUT, into the short
+    # gp rising takes current out of DRIVE, into the short
     admittance = short / gate
     gm2 = -admittance.real
     quadrature = abs(admittance.imag / admittance.real)

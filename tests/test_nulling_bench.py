@@ -40,6 +40,7 @@ def table(folder):
 def test_known_transconductor(tmp_path):
     figures = run(tmp_path)
     assert figures["rz_ohm"] == pytest.approx(400, rel=0.01)
+    assert figures["rz_spread_ohm"] < 4
     assert figures["gm2_min_ms"] == pytest.approx(3.0, rel=0.01)
     assert figures["rz_gm2_min"] == pytest.approx(1.2, rel=0.01)
     assert figures["rz_gm2_min_out_v"] == pytest.approx(1.2)

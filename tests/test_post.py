@@ -67,11 +67,11 @@ LEVELS = [tenths / 10 for tenths in range(5, 26)]
 
 
 def write_nulling(folder, gm2, resistors=(345.0, 345.0, 345.0), held=1e-6, outputs=None, cc=1.5e-12):
-    """Run files of the nulling bench for a stage of gm2[k] at LEVELS[k]."""
+    """Run files of the nulling bench for a stage of gm2[k] at LEVELS[k], with DRIVE moving by held of gp."""
     outputs = LEVELS if outputs is None else outputs
     np.savetxt(folder / "nulling_levels", np.stack([np.array(LEVELS) / 2, outputs], axis=1))
     for tenths, rz in zip((5, 15, 25), resistors):
-        np.savetxt(folder / f"nulling_rz_{tenths:02d}", [[0.0, rz]])
+        np.savetxt(folder / f"nulling_rz_{tenths:02d}", [[1.0, rz]])
     for level, gm in zip(LEVELS, gm2):
         gate = -4000 + 2000j
         short = -gm * gate + 2j * np.pi * 1e3 * cc * gate
@@ -130,7 +130,7 @@ def test_nulling_rejects_a_missing_rz(tmp_path):
         post.nulling(tmp_path)
 
 
-def test_nulling_rejects_an_output_that_is_not_held(tmp_path):
+def test_nulling_rejects_a_drive_that_is_not_held(tmp_path):
     write_nulling(tmp_path, RISING, held=0.05)
     with pytest.raises(measure.MeasurementError):
         post.nulling(tmp_path)
