@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/seine_drive.toml
-BENCHES := function loop thd settle iq nulling startup restart trim offset psrr
+BENCHES := function loop thd settle iq nulling startup restart trim offset psrr open_pins
 BLOCKS := bias trim_dac output_stage overdrive budget stress
 # supply ramp and code change, at the highest supply
 TRANSIENTS := stress_ramp stress_code
@@ -12,9 +12,9 @@ JOBS ?= 2
 
 .PHONY: typical test signoff schematic blocks crossings layout layout-png rules offset-drift load-margin datasheet-data plots spectra yield clean
 
-# the whole circuit, every bench at the typical corner
+# the whole circuit, every bench and the model at the typical corner
 typical: layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES) model; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 test:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -56,9 +56,10 @@ offset-drift: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) offset --corner tt > build/offset-drift.log; status=$$?; cat build/offset-drift.log; exit $$status
 
-# phase margin with 100 pF beside the rated load and the largest load for 45 degrees, at every corner,
-# written to doc/results/load_margin.txt
+# phase margin against the load from 20 pF to 1 nF and the largest load for 45 degrees, at every corner,
+# written to doc/results/load_margin.txt and doc/load_margin.png
 load-margin: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/load_margin.py
 
 # figures and plots for the datasheet, written to doc/results/datasheet_data.txt and doc/*.png
