@@ -348,3 +348,97 @@ keeper, and pull-downs of 80 to 162 nA hold TRIM3 to TRIM0, so open pins read co
      - The clamp's replica current breaks the low range's current row.
      - serious
      - Take the clamp level from the existing stack replicas or a replica near 1:1000.
+
+Findings R37 to R47 concern the current limit, the supply monitor and the isolation network
+as they were tried on a side branch that was not kept, and the low range that they must
+serve (Design failures, "Protections at the pins built on a side branch"). R37, R40 and
+R42 are covered today and R46 in part. The others are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R37
+     - The protections were kept on a side branch that was lost, so their work went with
+       it and the failure notes cited commits that no clone holds.
+     - moderate
+     - Each protection lands on main as soon as its rows are met. Failure notes describe
+       each circuit in words and sizes and cite only commits that main holds.
+     - ``tests/test_citations.py`` (every commit cited in the README, the datasheet and the
+       failure notes is held, and a shallow clone fails), the rewritten notes in Design
+       failures
+   * - R38
+     - The supply monitor's hold on gp is on at zero bias and has no bound on its current,
+       so gmin and source stepping flip it and the whole buffer's operating point fails at
+       every corner.
+     - serious
+     - Bound the hold's current.
+     - not built: the supply monitor, with ``supply_dip`` and ``supply_recovery`` on
+       ``signoff/pending``
+   * - R39
+     - The fold-back timer has no reset, so the operating point can find it folded.
+     - serious
+     - A device holds each timer node at its idle level, and the short bench prints that
+       level.
+     - not built: the current limit, on ``signoff/pending``
+   * - R40
+     - ``tf`` reads wrong resistances after a power-up operating point (``optran``).
+     - serious
+     - Resistances come from an AC run at low frequency.
+     - ``nulling`` bench (Rz from a 1 Hz AC current pushed between m and gp),
+       ``tests/test_nulling_bench.py``; no bench uses ``optran``
+   * - R41
+     - The reference check can hold the buffer at 3.0 V. A first cut read 0.62 V at
+       ss_cold, below the NMOS threshold.
+     - serious
+     - Margin above that threshold at ss_cold and at the slow cold crossing, and start-up
+       rows run with the monitor in place.
+     - not built: the supply monitor
+   * - R42
+     - The isolation network was drawn only together with the current limit, so it waited
+       for the limit.
+     - moderate
+     - The isolation network lands first, with a row of its own.
+     - row ``load_margin`` in ``signoff/seine_drive.toml`` (45 degrees minimum with 100 pF
+       beside the rated load at 0.5, 1.5 and 2.5 V out, every corner), row ``settling``
+   * - R43
+     - A hold device of fixed size is too weak at the hot corners. It must sink 29.4 uA at
+       ss_cold rising to 57.5 uA at ss_hot, and it gives 27 uA falling to 13 uA.
+     - serious
+     - A switched mirror of IB_CORE_N at about 1.5 times the sink current, with a weak
+       device that holds while the reference is down.
+     - not built: the supply monitor
+   * - R44
+     - The fold-back latches in the low range, and the sourcing figures the limit was set
+       by were stale. With Cc at 1.5 pF the buffer must source 0.90 mA in the normal range
+       and 0.46 mA in the low range.
+     - serious
+     - LOWPOWER scales the limit's reference by 30/8, and the short rows run in both
+       ranges.
+     - not built: the current limit and the low range
+   * - R45
+     - The low range's current row does not close. Its stand-in draws 257 uA against
+       0.25 mA.
+     - serious
+     - The protections take 3 uA or less in the low range, and a further 15 to 20 uA is
+       saved.
+     - not built: the low range
+   * - R46
+     - ``short_current`` read at 10 us sees only the folded current.
+     - serious
+     - The row takes the largest current from 0.1 us after the short's edge to 10 us. The
+       isolation resistor is 12 um wide to carry 10 mA.
+     - in part: xriso is w=12u l=8u in the core's netlist; the ``short_current`` row is not
+       built
+   * - R47
+     - The monitor may hold the buffer at 3.0 V at ss_hot, where its rising threshold is
+       2.95 V with 25 mV of offset.
+     - serious
+     - A falling threshold of about 2.8 V at ss_hot, and the row ``monitor_release`` over
+       30 mismatch samples.
+     - not built: the supply monitor

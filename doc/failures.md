@@ -271,14 +271,26 @@ Fix: the nulling bench keeps no nodesets. At ss_cold one of its operating points
 converges through the transient fallback, which sign-off notes, and its figures equal
 those of the run with the fallback before (rz_gm2_min 1.795 worst, at ss_hot).
 
-## Protections at the pins that are not in this release
+## Protections at the pins built on a side branch
 
 The entries below, up to the supply monitor's, were met while building the output current
-limit, the isolation resistor with Cf and Cg, and the supply monitor. That work is drawn
-and simulated on the git branch `limit` (commit 74c8bc1), but it is not in this release:
-with the current limit in the core, the open-loop stage decks of the model bench find no
-DC operating point at ss_cold, so the model's THD agreement cannot be measured there. The
-rows it serves stay on `signoff/pending`.
+limit, the isolation resistor with Cf and Cg, and the supply monitor. That work was drawn
+and simulated on a side branch that was not kept, so its commits cannot be read. This is
+why its circuits are described here in words and with the sizes that were recorded. The
+current limit and the supply monitor are not in this release, and the rows they serve stay
+on `signoff/pending`.
+
+The current limit, as last built on that branch, worked the same way on both output gates.
+A sense finger in the output row (xmcs on the PMOS side, about 1:550 of the output device,
+and xmds on the NMOS side, about 1:900) was compared with a reference current. While the
+sense current was the larger, a pull device took the summing stage's current away from the
+gate, xmcu pulling gp towards VDD and xmdu pulling gn towards VSS. A Miller capacitor of
+about 0.1 pF around each pull device (xcmp from limit_p to gp, xcmn from limit_n to gn)
+gave its limiting loop a dominant pole. A timer switched off most of the reference after
+about 0.8 us of limiting, so the held current folded back. The sense fingers were 1.4 um
+wide (the first were 0.3 um), xmcs was 1 um long and the NMOS reference device xmdr was
+12 um long. In the last run on that branch a release on the extracted core moved OUT
+15.8 mV past its target.
 
 ## Heavy capacitive load left 40.8 degrees
 
@@ -345,26 +357,47 @@ Cause: the release pulse grows fast with the held current, because the loop need
 Fix: xmcs 1 um long and xmdr 12 um long, so the held current is 0.55 to 1.1 mA and the
 largest move past the target is 30 mV (short bench on the schematic core).
 
+## The buffer's operating point failed with the current limit in the core
+
+With the current limit in the core, the buffer's operating point failed Newton at many
+corners.
+
+Cause: in part, nodes left floating between an off switch and a current source, in the
+fold-back timer and in the switch of its reference. Nothing sets their level while the
+switch is off.
+
+Fix: each switch was moved next to the node it drives, and the closed-loop benches then
+converged. The open-loop stage decks of the model bench still landed in a wrong state at
+ss_cold, so the model's THD agreement could not be measured there and the limit was not
+taken into the buffer. Its rows short_current and short_release stay on `signoff/pending`.
+
 ## The open-loop DC operating point stopped converging with the supply monitor
 
-The supply monitor (a VDD/2 divider of long PMOS diodes, a comparator against a copy of the
-reference, a reference check and a strong PMOS hold on gp) met its rows on the schematic
-core on its own: OUT moved at most 19.2 mV above its target after the dips and recovered
-within 2.05 us. Merged with the current limit and the isolation resistor, the whole buffer's
-operating point failed Newton, gmin stepping and source stepping at every corner, and
-ngspice's transient fallback then left the reference in its zero-current state (startup),
-the hold on (nulling, with its 1 F short at the pair side) or no solution at all (THD, trim
-and 14 of 30 offset samples).
+The first supply monitor had four parts. A divider of long PMOS diodes gave VDD/2, a
+comparator compared it with a copy of the reference, a reference check fed another copy of
+the reference into an rppd that drives an NMOS, and a strong PMOS hold on gp had no bound
+on its current. The exact sizes of its devices were not recorded.
 
-Cause: not found. Replacing any one of the kit's rppd resistors with an ideal resistor, or
-changing the hold device's size, makes the operating point converge at some corners and not
-at others, and Newton ends on NaN at every node. Nodesets at the solution, rshunt, pivot
-tolerances and KLU did not make it converge at every corner. A power-up operating point
-(`optran` with a 2 us supply ramp) gives the right state, but a DC sweep after it returns
-zeros, which the nulling bench and the model's transfer deck need.
+On the schematic core on its own the monitor met its rows: OUT moved at most 19.2 mV above
+its target after the dips and recovered within 2.05 us. Merged with the current limit and
+the isolation resistor, the whole buffer's operating point failed Newton, gmin stepping and
+source stepping at every corner, and ngspice's transient fallback then left the reference
+in its zero-current state (startup), the hold on (nulling, with its 1 F short at the pair
+side) or no solution at all (THD, trim and 14 of 30 offset samples). Replacing any one of
+the kit's rppd resistors with an ideal resistor, or changing the hold device's size, made
+the operating point converge at some corners and not at others, and Newton ended on NaN at
+every node. Nodesets at the solution, rshunt, pivot tolerances and KLU did not make it
+converge at every corner. A power-up operating point (`optran` with a 2 us supply ramp)
+gave the right state, but a DC sweep after it returned zeros, which the nulling bench and
+the model's transfer deck need.
+
+Cause: not proven at the time. The likely cause, traced afterwards (Design review, R38), is
+the hold. It is on at zero bias and drives gp, the loop's highest-impedance node, through a
+device with no bound on its current, so gmin and source stepping flip it in one iteration
+and Newton ends on NaN.
 
 Fix: none yet. The supply monitor is not in the buffer, and its rows supply_dip and
-supply_recovery stay on `signoff/pending`. Its circuit is commit 31a9c5e's seine_bias.
+supply_recovery stay on `signoff/pending`. Its next build bounds the hold's current.
 
 ## A 250 nA pull-up on TRIM4 lost to the keeper
 
