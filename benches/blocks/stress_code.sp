@@ -29,6 +29,11 @@ rload out mid 10k
 cload out mid 20p
 vmid mid 0 1.5
 
+* The nodesets start the operating point at the idle state. Without them gmin stepping
+* passes a singular matrix at the divider at ff_hot, which the runner counts as a failure.
+.nodeset v(out)=1.5 v(xdut.drive)=1.5 v(xdut.fb)=0.75
+.nodeset v(xdut.xbias.ref_res)=0.2 v(xdut.xbias.ref_gate_n)=1.0 v(xdut.xbias.ref_gate_p)={vdd-1.2}
+
 .option method=gear reltol=1e-4
 .control
 set filetype=ascii

@@ -271,14 +271,83 @@ Fix: the nulling bench keeps no nodesets. At ss_cold one of its operating points
 converges through the transient fallback, which sign-off notes, and its figures equal
 those of the run with the fallback before (rz_gm2_min 1.795 worst, at ss_hot).
 
+## Nulling bench read Rz by a transfer-function run
+
+The entry above left the nulling bench without nodesets, because `tf` crashed with them,
+and `tf` is also wrong after an operating point that ngspice reaches by its transient
+fallback or by `optran` (Design review, R40).
+
+Fix: Rz is read by a 1 Hz AC run, with a 1 A current source from gp into m and every other
+AC source at zero. At 1 Hz Cc is 1e11 Ohm across Rz, so v(m) - v(gp) is Rz in ohms. The
+reading equals the old `tf` figure (375.11 Ohm at ss_cold), and the bench now carries the
+reference nodesets. Its known-answer test reads a 400 Ohm resistor between m and gp of an
+ideal stand-in within 1 %.
+
+## Heavy capacitive load left 40.8 degrees
+
+With 100 pF beside the rated load the loop's margin was 40.8 to 50.4 degrees on the drawn
+core, because the output pole, gm2 over the whole load, sat near the 6.8 MHz crossover.
+
+Cause: the load's capacitance sat inside the Miller loop and inside the feedback path.
+
+Fix: xriso, an rppd of w=12u l=8u (about 180 Ohm, wide enough for 10 mA), between the
+output pair's drains (DRIVE) and OUT, with Cc returned to DRIVE. The divider block gained
+Cf from DRIVE to FB and Cg from FB to VSS, each a cap_cmim of 51.6 um square (4 pF), so above
+about 2 MHz the loop takes its feedback from DRIVE. A first build of this network on the side
+branch below found that the isolation resistor alone lowers the margin. On the extracted
+core the loop bench now gives 64.0 to 71.8 degrees with 100 pF (worst at ss_hot, 2.5 V out)
+and 76.9 degrees or more with the rated load. Settling of a 1 V step rose from 189 to 381 ns
+at ss_cold, because the feedback hands over from DRIVE to OUT through the divider and 8 pF.
+These figures are from `signoff run signoff/seine_drive.toml` on the commit that drew xriso.
+
+## The model's forward deck shorted DRIVE to its error source
+
+Once the core had its DRIVE port, the model bench at tt read forward-path harmonics of
+-147 dBc and a THD agreement of 90 dB.
+
+Cause: the forward deck names its error source's node `drive`, and the core's new port was
+wired to a net of the same name, so the output pair's drains sat on the error source.
+
+Fix: the error source's node is `error`. The model then agreed with the transistors within
+0.13 dB at tt on the schematic.
+
+## Loop, THD and start-up benches fell back to a transient operating point at ss_cold
+
+With the isolation resistor in the extracted core, every operating point of the loop bench
+at ss_cold failed gmin and source stepping and went through ngspice's transient fallback,
+and one of them (100 pF, 2.5 V out) failed that too. The THD bench and both start-up ramps
+took the fallback at ss_cold as well.
+
+Cause: the loop now runs through two rppd resistors in series with the output, and from the
+reference nodesets alone Newton does not find the loop's level at ss_cold. The steppings
+start with a singular matrix at the divider's inner nodes.
+
+Fix: nodesets on OUT, DRIVE, FB and INN at their levels, beside the reference's. Plain gmin
+stepping then converges at every corner.
+
+## The model's trim and transfer decks needed help with their operating points
+
+The model bench's nominal trim deck failed gmin stepping at ff_hot with the isolation
+resistor in (source stepping then converged, but the deck counts a failed stepping as a
+failure), and the transfer deck's two AC runs took the transient fallback at tt and ss_cold.
+
+Cause: the trim deck started from nothing. In the transfer deck the AC runs came after the
+servo was frozen, and a frozen servo leaves OUT with about 3 V per nA of residue at ss_cold,
+which the steppings do not find.
+
+Fix: the nominal trim deck starts from idle nodesets and a 1 POhm shunt (with nodesets alone
+its code 15 still fell back at ss_cold). The transfer deck turns the servo back on before its
+AC runs, where its 1 F filter holds it open, so their operating point is the first one. No
+deck of the model bench then takes the transient fallback at any corner.
+
 ## Protections at the pins built on a side branch
 
 The entries below, up to the supply monitor's, were met while building the output current
-limit, the isolation resistor with Cf and Cg, and the supply monitor. That work was drawn
+limit and the supply monitor, together with a first isolation network. That work was drawn
 and simulated on a side branch that was not kept, so its commits cannot be read. This is
 why its circuits are described here in words and with the sizes that were recorded. The
 current limit and the supply monitor are not in this release, and the rows they serve stay
-on `signoff/pending`.
+on `signoff/pending`. The isolation network was built again on main (the entry above).
 
 The current limit, as last built on that branch, worked the same way on both output gates.
 A sense finger in the output row (xmcs on the PMOS side, about 1:550 of the output device,
@@ -291,20 +360,6 @@ about 0.8 us of limiting, so the held current folded back. The sense fingers wer
 wide (the first were 0.3 um), xmcs was 1 um long and the NMOS reference device xmdr was
 12 um long. In the last run on that branch a release on the extracted core moved OUT
 15.8 mV past its target.
-
-## Heavy capacitive load left 40.8 degrees
-
-With 100 pF beside the rated load the loop's margin was 40.8 to 50.4 degrees on the drawn
-core, because the output pole, gm2 over the whole load, sat near the 6.8 MHz crossover.
-
-Cause: the load's capacitance sat inside the Miller loop and inside the feedback path.
-
-Fix: a 180 Ohm rppd (xriso) between the output pair and OUT, Cc returned to the pair side,
-4 pF from the pair side to FB and 4 pF from FB to VSS (xcf, xcg). The isolation resistor
-alone lowered the margin, as the plan said; with both capacitors the schematic gives 64.1 to
-68.9 degrees with 100 pF and 47.9 to 60.9 degrees with 1 nF. Settling of a 1 V step rose
-from about 200 to 380 ns, because the feedback hands over from the pair side to OUT through
-the divider and 8 pF.
 
 ## A follower clamp on gp could not fold back
 
