@@ -92,10 +92,14 @@ def main():
     heavy = {}
     limits = {}
 
+    # the sweep and the bisection share their loads, so each is run once
+    found = {}
+
     def measure(corner, extra_pf):
-        margins = phase_margins(corner, extra_pf)
-        trials[corner].append((extra_pf, min(margins.values())))
-        return margins
+        if (corner, extra_pf) not in found:
+            found[corner, extra_pf] = phase_margins(corner, extra_pf)
+            trials[corner].append((extra_pf, min(found[corner, extra_pf].values())))
+        return found[corner, extra_pf]
 
     sweep = {corner: {} for corner in CORNERS}
     for corner in CORNERS:
