@@ -42,8 +42,9 @@ print v(xdut.xbias.ref_res)[0] v(xdut.xbias.kick)[0] v(out)[0]
 wrdata startup.dat v(out) v(inp) v(xdut.xbias.ref_res)
 
 * At ff_hot and ss_hot the held state's operating point converges only through ngspice's
-* transient fallback. The same release 4 us later must give the same figure, which shows
-* that the held state has settled by the release and the fallback leaves no trace in it.
+* transient fallback. The same release 4 us later starts from a hold that the transient has
+* settled, and the row takes the slower of the two, because at ss_hot the fallback's held
+* state has not settled by 1 us.
 alter @vhold[pwl] = [ 0 1 5u 1 5.001u 0 ]
 tran 10n 44u 0 10n
 wrdata startup_late.dat v(out) v(inp) v(xdut.xbias.ref_res)

@@ -171,9 +171,9 @@ LATE_RELEASE_S = 4e-6
 
 def restart(folder):
     """The startup measurement, timed from the release of the held reference, for both releases,
-    with the held state just before the first release."""
+    with the held state just before the first release. The row takes the slower release."""
     printed = read_printed(folder / "startup_op.txt")
-    figures = {"restart_us": value for value in startup(folder).values()}
+    figures = {"restart_first_us": value for value in startup(folder).values()}
     if not figures:
         return {}
     time, (out, inp, reference) = read_table(folder / "startup_late.dat", 3)
@@ -187,8 +187,9 @@ def restart(folder):
     if not held.any():
         raise measure.MeasurementError("no samples in the held state before the release")
     figures.update({
+        "restart_us": max(figures["restart_first_us"], late * 1e6),
         "restart_late_us": late * 1e6,
-        "restart_shift_us": late * 1e6 - figures["restart_us"],
+        "restart_shift_us": late * 1e6 - figures["restart_first_us"],
         "held_reference": float(np.max(reference[held])) / printed["ref_nominal"],
         "held_out_error_mv": float(np.mean(out[held] - 2 * inp[held])) * 1e3,
     })

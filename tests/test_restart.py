@@ -19,10 +19,21 @@ def test_restart_from_both_releases_and_the_held_state(tmp_path):
     record(tmp_path / "startup_late.dat", 5e-6, 2e-6)
     figures = post.restart(tmp_path)
     assert figures["restart_us"] == pytest.approx(3.0, abs=0.011)
+    assert figures["restart_first_us"] == pytest.approx(3.0, abs=0.011)
     assert figures["restart_late_us"] == pytest.approx(2.0, abs=0.011)
     assert figures["restart_shift_us"] == pytest.approx(-1.0, abs=0.02)
     assert figures["held_reference"] == pytest.approx(5e-7)
     assert figures["held_out_error_mv"] == pytest.approx(-100.0)
+
+
+def test_restart_takes_the_slower_release(tmp_path):
+    (tmp_path / "startup_op.txt").write_text("ref_nominal = 0.2\nramp_end = 1e-06\n")
+    record(tmp_path / "startup.dat", 1e-6, 2e-6)
+    record(tmp_path / "startup_late.dat", 5e-6, 3e-6)
+    figures = post.restart(tmp_path)
+    assert figures["restart_us"] == pytest.approx(3.0, abs=0.011)
+    assert figures["restart_first_us"] == pytest.approx(2.0, abs=0.011)
+    assert figures["restart_shift_us"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_restart_needs_the_later_release(tmp_path):
