@@ -28,7 +28,8 @@ xmi2p4  gb4 ga4  VDD   VDD sg13_hv_pmos w=1u l=0.5u ng=1   $ same as xmi1p4
 xmi2n4  gb4 ga4  vlo   VSS sg13_hv_nmos w=1u l=0.6u ng=1   $ same as xmi1n4
 xmsa4   sa    ga4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ one finger a unit, so every common source sits at the same level
 xmsb4   sb    gb4  cs4  VDD sg13_hv_pmos w=32u l=1u ng=16   $ same as xmsa4
-xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1   $ open pin high, 1.1 uA at tt and 0.83 uA at ss_cold, over twice what it takes to flip a kept t4
+xmpu4   pu4   IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1   $ open pin high, 1.1 uA at tt and 0.83 uA at ss_cold, over twice what it takes to flip a kept t4
+xmpc4   TRIM4 vlo   pu4 VDD sg13_hv_pmos w=2u l=0.5u ng=1   $ holds pu4 above vlo, so a low pin never puts the supply across xmpu4's gate and drain
 xmu4_01 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1   $ unit, 20 um2 for about 0.7 % current sigma, long L holds it within 0.3 %/V
 xmu4_02 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1
 xmu4_03 cs4 IB_TRIM VDD VDD sg13_hv_pmos w=1u l=20u ng=1

@@ -21,8 +21,10 @@ def bit_block(k):
     L.append(f"xmsa{k}   sa    ga{k}  cs{k}  VDD sg13_hv_pmos {sw}" + note("one finger a unit, so every common source sits at the same level", "xmsa4"))
     L.append(f"xmsb{k}   sb    gb{k}  cs{k}  VDD sg13_hv_pmos {sw}" + ("   $ same as xmsa4"))
     if first:
-        L.append("xmpu4   TRIM4 IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1"
+        L.append("xmpu4   pu4   IB_TRIM VDD VDD sg13_hv_pmos w=2u l=2u ng=1"
                  "   $ open pin high, 1.1 uA at tt and 0.83 uA at ss_cold, over twice what it takes to flip a kept t4")
+        L.append("xmpc4   TRIM4 vlo   pu4 VDD sg13_hv_pmos w=2u l=0.5u ng=1"
+                 "   $ holds pu4 above vlo, so a low pin never puts the supply across xmpu4's gate and drain")
     else:
         L.append(f"xmpd{k}   TRIM{k} nref  VSS VSS sg13_hv_nmos w=1u l=10u ng=1"
                  + ("   $ open pin low, a copy of xmrd at 100 nA, and the keeper holds t3 once it is low"

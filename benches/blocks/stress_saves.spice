@@ -52,6 +52,7 @@ save v(xdut.xtrim.gb2)
 save v(xdut.xtrim.gb3)
 save v(xdut.xtrim.gb4)
 save v(xdut.xtrim.nref)
+save v(xdut.xtrim.pu4)
 save v(xdut.xtrim.rmid)
 save v(xdut.xtrim.sa)
 save v(xdut.xtrim.sb)
@@ -126,6 +127,7 @@ save @n.xdut.xtrim.xmi2n4.nsg13_hv_nmos[vth]
 save @n.xdut.xtrim.xmsa4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmsb4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmpu4.nsg13_hv_pmos[vth]
+save @n.xdut.xtrim.xmpc4.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_01.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_02.nsg13_hv_pmos[vth]
 save @n.xdut.xtrim.xmu4_03.nsg13_hv_pmos[vth]
