@@ -9,9 +9,12 @@ into 10 kOhm parallel 20 pF returned to 1.5 V.
 A PMOS-input folded cascode drives a common-source output pair. The two output gates are
 held apart by a Monticelli floating class-AB pair, whose two translinear stacks set the
 quiescent current of the output devices. One Miller branch, cap_cmim in series with an
-rppd nulling resistor, compensates the loop. A beta-multiplier reference biases every
-block through currents, and a 5-bit current-steering DAC on pins TRIM4 to TRIM0 trims the
-input offset. The gain is set by a 20 kOhm and 20 kOhm rppd divider.
+rppd nulling resistor, compensates the loop. The output pair drives OUT through a 180 Ohm
+rppd isolation resistor, and the divider's capacitive twin (Cf and Cg, 4 pF each) takes
+the feedback from the pair side above about 2 MHz, so a heavy capacitive load stays out of
+the loop's high-frequency path. A beta-multiplier reference biases every block through
+currents, and a 5-bit current-steering DAC on pins TRIM4 to TRIM0 trims the input offset.
+The gain is set by a 20 kOhm and 20 kOhm rppd divider.
 
 ```
             VDD
@@ -23,9 +26,11 @@ input offset. The gain is set by a 20 kOhm and 20 kOhm rppd divider.
    v         v          v                               v
  INP --> seine_input --FOLD_A/FOLD_B--> seine_core -----+--> OUT
  (1k src)  PMOS pair      summing stage, class-AB       |
-           ^ INN=FB       control, output pair, Cc+Rz   |
+           ^ INN=FB       control, output pair, Cc+Rz,  |
+           |              Riso from DRIVE to OUT        |
            |                                            |
-           +---------- seine_divider (20k / 20k) -------+
+           +------ seine_divider (20k / 20k on OUT, ----+
+                   4p / 4p on DRIVE)
                               |
                              VSS
 ```
@@ -46,7 +51,8 @@ or xmsn1), a dummy, 15 output fingers and two dummies, so the replica sits on th
 fingers' centroid and sees their surroundings. The two dummies beside each replica join
 different nets and stand in the netlist (xdpo1, xdpo2, xdno1, xdno2); the other dummies
 have every terminal on the rail, and LVS drops them. In the output rows the source band
-runs between the gate bar and the drain band, so the gates see less of OUT.
+runs between the gate bar and the drain band, so the gates see less of DRIVE, the drains'
+net.
 
 The floating pairs with their stack tops are ABBA with end dummies, and the PMOS pair keeps
 3 um or more from its well edge. The sinks put two fingers of xmn1 and two of xmn2 in each
@@ -54,18 +60,29 @@ of their two rows, crossed (AABB over BBAA), and the mirror is one diffusion in 
 order. Each channel between rows is shared by the two rows beside it. FOLD_A and FOLD_B,
 and sl and sr, run side by side between two shields of their rail over equal lengths, and
 their extracted capacitances are 34.08 and 33.93 fF, and 26.71 and 25.82 fF. Seven Metal5
-spines carry VDD, VSS, OUT, gp, gn, IB_CORE_P and IB_CORE_N; the four nets that join rows
+spines carry VDD, VSS, DRIVE, gp, gn, IB_CORE_P and IB_CORE_N; the four nets that join rows
 further apart (vab_n, vab_p, vcn, vcp) take side tracks at the left end of the rows. Cc
-sits beside the cascode rows with Rz above it at the gp spine.
+sits beside the cascode rows with Rz above it at the gp spine and returns to the DRIVE
+spine.
+
+The isolation resistor xriso (rppd, w=12u l=8u) lies on its side below Cc, level with the
+NMOS output row, so the current runs straight from the DRIVE spine to the OUT pad. The
+PCell's contact bars span its whole width at both ends, each end climbs to Metal5 through
+125 cuts on every via level, and DRIVE reaches it through a Metal5 strap 12 um wide. Only
+xriso and its own feeds are sized for a 10 mA short so far. The output rows' drain bands
+(Metal2, about 2 um) and the 2 um Metal5 spines carry the buffer's own currents and must be
+widened with the current limit.
 
 Both output rows have a tie ring. The xmpo n-well is ringed again by a closed p-tap, the
-channels between the PMOS rows carry p-tap strips, and Rz has a tie beside it, so every
-n-well, channel and resistor body lies within 20 um of a substrate tie (`make rules`). Ports and the
-probed nets gp, gn and m are labelled on metal in the top cell. The extracted capacitances
-are the sums of every capacitor on the net in the extraction of run C
-(`build/signoff/seine_core/netlists/seine_core.spice`): gp 107.6 fF, gn 67.3 fF and OUT
-102.9 fF, against 171.3, 138.1 and 131.6 fF in the extraction of the earlier drawing
-(commit 2b7a905).
+channels between the PMOS rows carry p-tap strips, and Rz and xriso each have a p-tap
+strip beside them, so every n-well, channel and resistor body lies within 20 um of a
+substrate tie (`make rules`). The ports, DRIVE among them, and the probed nets gp, gn and m
+are labelled on metal in the top cell. The extracted capacitances are the sums of every
+capacitor on the net in the extraction of run C
+(`build/signoff/seine_core/netlists/seine_core.spice`): gp 107.6 fF, gn 67.3 fF, DRIVE
+109.2 fF and OUT 6.7 fF. Before xriso the drains' net was OUT, with 102.9 fF, and in the
+extraction of the earlier drawing (commit 2b7a905) gp, gn and OUT carried 171.3, 138.1 and
+131.6 fF.
 
 The datasheet, with every row, its condition, source and run, is `doc/datasheet.md`.
 
@@ -84,70 +101,85 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 
 | Row | Limit | Schematic (S) | Extracted (A) | Worst at |
 |---|---|---|---|---|
-| Open-loop DC gain A_d at 0.5, 1.5, 2.5 V out | 66 dB min | 79.6 dB | 80.1 dB | ff_hot, 0.5 V |
-| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 74.8 deg | 73.2 deg | ff_hot, 2.5 V |
-| THD at 100 kHz, 2 Vpp | -60 dB max | -87.6 dB | -87.5 dB | ff_hot |
-| THD above its numerical floor | 20 dB min | 65.2 dB | 67.7 dB | ss_cold |
-| Settling of a 1 V step to 0.1 % | 1000 ns max | 200 ns | 189 ns | ss_cold |
-| Offset after trim, 30 samples | 0.6 mV max | 0.34 mV | 0.33 mV | tt |
-| Offset sigma before trim | reported | 2.04 mV | 2.00 mV | tt |
-| Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.474 mA | tt |
-| Rz times the smallest output-stage gm | 1.0 min | 1.77 | 1.80 | ss_hot, 2.5 V |
-| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000004 | 2.000007 | tt |
-| Tracking error over the input sweep | 20 mV max | 1.52 mV | 1.48 mV | ff_hot |
-| Start-up after 2 us and 200 us ramps | 10 us max | 0.078 us | 0.098 us | ss_cold, 2 us |
-| Restart of a held reference, supply up | 10 us max | 3.62 us | 3.73 us | ss_cold |
+| Open-loop DC gain A_d at 0.5, 1.5, 2.5 V out | 66 dB min | 79.4 dB | 80.0 dB | ff_hot, 0.5 V |
+| Phase margin at 0.5, 1.5, 2.5 V out | 55 deg min | 78.2 deg | 76.9 deg | ff_hot, 2.5 V |
+| Phase margin with 100 pF beside the rated load | 45 deg min | 64.2 deg | 64.0 deg | ss_hot, 2.5 V |
+| THD at 100 kHz, 2 Vpp | -60 dB max | -87.3 dB | -87.2 dB | ff_hot |
+| THD above its numerical floor | 20 dB min | 70.3 dB | 70.7 dB | ss_hot |
+| Settling of a 1 V step to 0.1 % | 1000 ns max | 383 ns | 381 ns | ss_cold |
+| Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | 0.35 mV | tt |
+| Offset sigma before trim | reported | 1.88 mV | 1.97 mV | tt |
+| Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.475 mA | tt |
+| Rz times the smallest output-stage gm | 1.0 min | 1.77 | 1.79 | ss_hot, 2.5 V |
+| Closed-loop gain from power-up | 1.99 to 2.01 | 2.000003 | 2.000007 | tt |
+| Tracking error over the input sweep | 20 mV max | 1.60 mV | 1.55 mV | ff_hot |
+| Start-up after 2 us and 200 us ramps | 10 us max | 0.115 us | 0.143 us | ss_cold, 2 us |
+| Restart of a held reference, supply up | 10 us max | 3.62 us | 3.72 us | ss_cold |
 | Trim range, shorter side from code 16 | 10 mV min | 10.61 mV | 10.61 mV | tt |
 | Mean trim step | 0.55 to 0.75 mV | 0.707 mV | 0.707 mV | tt |
 | PSRR at 10 kHz (stretch) | 60 dB min | 63.3 dB | 63.4 dB | tt |
-| Offset with every trim pin open, against code 16 | 0.35 mV max | | 0.000 mV | every corner |
-| Model against transistors, THD at 100 kHz | 3 dB max | | 0.22 dB | ss_hot |
-| Model's harmonic estimator against an FFT | 1 dB max | | 0.84 dB | ff_hot |
-| THD at 20 kHz (stretch), model | -70 dB max | | -92.7 dB | ff_hot |
+| Offset with every trim pin open, against code 16 | 0.35 mV max | 0.000 mV | 0.000 mV | every corner |
+| Model against transistors, THD at 100 kHz | 3 dB max | | 0.30 dB | ff_hot |
+| Model's harmonic estimator against an FFT | 1 dB max | | 0.79 dB | ff_hot |
+| THD at 20 kHz (stretch), model | -70 dB max | | -92.6 dB | ff_hot |
 
-The restart, THD floor and model estimator rows are the project's own, beside the
-specification's. The model rows come from the model bench, whose own runs use the
-extracted core; run S does not run it. The offset figures of runs A and S differ because
-the extracted core has its own mismatch draw. Both were measured on the same 30 seeds.
-Run A is the clean-clone CI run of commit 76e9c4f, and run S is the record at commit
-967d76a, before the loop and THD benches gained their nodesets on the reference (which
-moved no figure of run A but the THD floor margin, by 0.1 dB). The open-pin row is from the
-clean-clone CI run of commit 925f856, whose trim DAC carries the open-pin pulls. There every
-other row reads as in run A except the offset's 30 samples, which draw their mismatch
-afresh with the new devices: untrimmed sigma 2.06 mV, trimmed offset at most 0.328 mV.
+The restart, THD floor, model estimator, open-pin and load-margin rows are the project's
+own, beside the specification's. The model rows come from the model bench, whose own runs
+use the extracted core; run S does not run it. The offset figures of runs A and S differ
+because the extracted core has its own mismatch draw. Both were measured on the same 30
+seeds. Run A is the clean-clone CI run of commit RUNA_COMMIT, which took RUNA_WALL s of
+wall time on 8 cores, and run S is the record at commit 1f0e1ad, which holds the same
+circuit and benches.
+
+The isolation network raised the settling time from 189 to 381 ns (run A before and after),
+because above about 2 MHz the feedback comes from DRIVE and below it from OUT, and the
+handover through the divider and the 8 pF of Cf and Cg settles at the divider's pace. The
+phase margin with the rated load rose from 73.2 to 76.9 degrees at its worst.
 
 The open-loop gain is the amplifier's differential gain A_d, read as -v(OUT) / v(INN) at
 1 Hz from the loop bench's voltage injection with INP at AC ground. That reads
-A_d - A_cm / 2, and the closed loop's OUT / (INP - INN), which the bench used to take,
-reads (2 A_d + A_cm) / (2 - A_cm): 121.1 dB at ss_cold and 0.5 V out where A_d is 106.1 dB.
-The known-answer decks in `tests/test_loop_bench.py` run the bench's own arithmetic on an
-ideal amplifier. At 1.5 V out A_d is 105.5 dB at tt and 82.2 dB at ff_hot (run A).
+A_d - A_cm / 2, while the closed loop's OUT / (INP - INN) would read
+(2 A_d + A_cm) / (2 - A_cm). The known-answer decks in `tests/test_loop_bench.py` run the
+bench's own arithmetic on an ideal amplifier. At 1.5 V out A_d is 105.4 dB at tt and
+82.1 dB at ff_hot (run A).
 
-The nulling bench holds OUT at each of 21 levels, 0.5 to 2.5 V in 0.1 V steps, through a
-1 F short to ground, and reads gm2 as the real part of the short's current per volt at gp
-at 1 kHz, with gn following through the floating pair. Cc's share of that current is about
-2e-6 and in quadrature. Rz is the resistance between m and gp of the extraction, from a DC
-transfer-function run, so a wrongly drawn Rz moves the row:
+The nulling bench holds DRIVE, the output pair's drains, at each of 21 levels of OUT, 0.5
+to 2.5 V in 0.1 V steps, through a 1 F short to ground, and reads gm2 as the real part of
+the short's current per volt at gp at 1 kHz, with gn following through the floating pair.
+The quadrature share of that current (Cc, Cf and the gate-drain capacitance) is under
+5e-5. Rz is the resistance between m and gp of the extraction, read by a 1 Hz AC run in
+which a 1 A source pushes current from gp into m and every other source is off. At 1 Hz
+Cc is open across Rz, so v(m) - v(gp) is Rz in ohms, and a wrongly drawn Rz moves the row.
+The bench reads Rz this way and not by a transfer-function run, because `tf` is wrong in
+this ngspice after an operating point that ngspice reached by a transient. Its
+known-answer test reads a 400 Ohm resistor between m and gp of an ideal stand-in within
+1 % (`tests/test_nulling_bench.py`).
 
 | Corner | Rz | Smallest gm2 | At | Rz gm2 |
 |---|---|---|---|---|
 | tt | 345.1 Ohm | 5.48 mS | 1.8 V | 1.89 |
-| ss_cold | 371.5 Ohm | 5.04 mS | 1.6 V | 1.87 |
+| ss_cold | 375.1 Ohm | 5.04 mS | 1.6 V | 1.89 |
 | ff_hot | 315.9 Ohm | 6.08 mS | 2.2 V | 1.92 |
-| ss_hot | 315.9 Ohm | 5.68 mS | 2.5 V | 1.80 |
+| ss_hot | 315.9 Ohm | 5.68 mS | 2.5 V | 1.79 |
 
 The restart bench holds both mirror gates off and the start-up node `kick` at VSS with
 bench switches, with the supply up from the start, and lets go at 1 us. At ff_hot and
 ss_hot the operating point of that held state converges only through ngspice's transient
-fallback, which sign-off notes, and at ss_hot the held OUT sits 88 mV below its target.
-The bench therefore releases the same held state a second time, 4 us later. The two
-figures agree within 10 ns at every corner, and just before the release the reference
-carries under 4e-6 of its nominal level, so the time is that of the release and not of
-the fallback (run A, `restart_late_us`, `restart_shift_us`, `held_reference`).
+fallback, which sign-off notes. The bench therefore releases the same held state a second
+time, 4 us later, from a hold that the transient itself has settled, and the row takes the
+slower of the two releases. At tt, ss_cold and ff_hot they agree within 10 ns. At ss_hot
+the later release takes 2.98 us against 2.69 us, because the fallback's held state there
+(OUT 90 mV below its target) has not settled by 1 us. Just before the first release the
+reference carries under 4e-6 of its nominal level, so both times are those of a real
+restart (run A, `restart_first_us`, `restart_late_us`, `restart_shift_us`,
+`held_reference`, `held_out_error_mv`).
 
-At ss_cold one operating point of the nulling bench also converges through the transient
-fallback. The nodesets that took the loop and THD benches off it there crash ngspice's
-transfer-function run, so the nulling bench has none (`doc/failures.md`).
+No other bench takes the transient fallback at any corner, and no deck of the model bench
+does either. The loop, THD, start-up and nulling benches start their operating point from
+nodesets on the reference's three nodes, and the loop, THD and start-up benches from
+nodesets on OUT, DRIVE and FB at their levels as well, without which every stepping failed
+at ss_cold once xriso was in (`doc/failures.md`). The transients of the start-up benches
+still start from 0 V with no help.
 
 ### Behavioural model
 
@@ -155,17 +187,20 @@ transfer-function run, so the nulling bench has none (`doc/failures.md`).
 runs that it makes itself at the corner it is given, on the extracted core. The loop gain
 is T(f) = beta(f) A(f), with A(f) a dominant pole, the output pole and a zero, and beta(f)
 the divider into the input pair's capacitance, fitted to an AC run of the opened loop
-within 0.03 dB rms. The output stage is a polynomial whose HD2 and HD3 are those of a
-transient with Cc in place, so its Miller loop is closed. Each harmonic leaves the loop
-divided by |1 + T(k f)|, and a time-domain run of the fitted loop with the polynomial in
-it, on a coherent FFT of 2^16 points, gives THD and SFDR.
+within 0.17 dB rms. The fit was within 0.03 dB before the isolation network, whose handover
+of the feedback from OUT to DRIVE is not one pole. The loop gain at 200 and 300 kHz, which
+the distortion needs, still lies within 0.05 dB of the AC run. The output stage is a
+polynomial whose HD2 and HD3 are those of a transient with Cc in place, so its Miller loop
+is closed. Each harmonic leaves the loop divided by |1 + T(k f)|, and a time-domain run of
+the fitted loop with the polynomial in it, on a coherent FFT of 2^16 points, gives THD and
+SFDR.
 
 | Corner | THD 100 kHz, model | THD 100 kHz, transistors | Difference | THD 20 kHz, model | \|T\| at 200 kHz |
 |---|---|---|---|---|---|
-| tt | -90.19 dB | -90.30 dB | 0.10 dB | -104.6 dB | 30.9 dB |
-| ss_cold | -90.66 dB | -90.66 dB | 0.00 dB | -106.9 dB | 29.7 dB |
-| ff_hot | -87.28 dB | -87.50 dB | 0.22 dB | -92.7 dB | 32.3 dB |
-| ss_hot | -90.58 dB | -90.80 dB | 0.22 dB | -98.8 dB | 32.3 dB |
+| tt | -89.77 dB | -89.93 dB | 0.16 dB | -104.3 dB | 30.7 dB |
+| ss_cold | -90.32 dB | -90.36 dB | 0.04 dB | -106.5 dB | 29.5 dB |
+| ff_hot | -86.88 dB | -87.18 dB | 0.30 dB | -92.6 dB | 32.2 dB |
+| ss_hot | -90.06 dB | -90.33 dB | 0.28 dB | -98.7 dB | 32.1 dB |
 
 The stage driven at FOLD_B alone, as the block bench drives it, misses the closed loop by
 1 to 3.5 dB: it leaves out the mirror path and the input pair's common-mode swing. The
@@ -177,23 +212,24 @@ read one transient.
 
 A stage term from runs that do not depend on frequency was tried as well. The output
 pair's DC transfer against gp, with the stage deck's servo frozen, divided at each harmonic
-by the Miller loop that two AC runs give (about 25.7 dB at 200 kHz, with Cc against the
+by the Miller loop that two AC runs give (about 21 dB at 200 kHz, with Cc against the
 gate's own capacitance), predicts what the pair alone puts into the stage transient:
 
 | Corner | Pair HD2 through its Miller loop | Stage transient HD2 | Pair HD3 through its Miller loop | Stage transient HD3 |
 |---|---|---|---|---|
-| tt | -78.4 dBc | -58.4 dBc | -83.2 dBc | -81.0 dBc |
-| ss_cold | -84.1 dBc | -57.6 dBc | -102.9 dBc | -79.1 dBc |
-| ff_hot | -71.2 dBc | -58.5 dBc | -74.8 dBc | -80.0 dBc |
-| ss_hot | -94.8 dBc | -62.7 dBc | -70.0 dBc | -68.1 dBc |
+| tt | -73.7 dBc | -58.2 dBc | -77.3 dBc | -79.7 dBc |
+| ss_cold | -79.9 dBc | -57.6 dBc | -87.3 dBc | -78.3 dBc |
+| ff_hot | -66.8 dBc | -58.3 dBc | -70.1 dBc | -78.4 dBc |
+| ss_hot | -85.2 dBc | -62.8 dBc | -65.2 dBc | -67.1 dBc |
 
-The stage's HD2 lies 13 to 32 dB above the pair's own, so it is made on the gate side of
-the Miller loop, where the loop does not divide it, and not by the pair's transfer. Only
-HD3 at ss_hot comes from the pair. A stage model built on the DC transfer would miss by
-that much, so the model keeps its transient stage terms (run A, model bench).
+The stage's HD2 lies 8.5 to 22 dB above the pair's own, so it is made on the gate side of
+the Miller loop, where the loop does not divide it, and not by the pair's transfer. The
+pair's HD3 comes close to the stage's at tt and ss_hot and overstates it by 8 dB at
+ff_hot. A stage model built on the DC transfer would miss by that much, so the model keeps
+its transient stage terms (run A, model bench).
 
 The same bench gives the input noise density (57.2 nV/rtHz at 10 kHz at tt, the divider
-6.7 % of the power), the offset sigma over 60 mismatch seeds (1.86 mV at tt), the trim
+6.7 % of the power), the offset sigma over 60 mismatch seeds (1.72 mV at tt), the trim
 step from the bit currents, and the trim yield of the production procedure run against a
 model instrument (100 % at every corner). `make spectra` and `make yield` run the long
 versions (`doc/results/spectra.txt`, `doc/results/yield.txt`), and `doc/datasheet.md`
@@ -206,9 +242,9 @@ bench reads each sample again at -40 and 105 C at its production code (run A, 30
 
 | Temperature | Trimmed offset | Samples above 0.6 mV |
 |---|---|---|
-| 27 C | 0.006 to 0.33 mV, as magnitudes | 0 |
-| -40 C | -0.56 to +0.94 mV | 2 |
-| 105 C | -0.99 to +1.24 mV | 8 |
+| 27 C | 0.008 to 0.35 mV, as magnitudes | 0 |
+| -40 C | -0.94 to +1.10 mV | 3 |
+| 105 C | -0.96 to +0.98 mV | 7 |
 
 The trim step follows the reference current over temperature while the offset it cancels
 comes mostly from threshold mismatch, so a sample trimmed to a few tenths of a millivolt
@@ -218,16 +254,16 @@ repeats the run.
 ### Output stage
 
 The output stage alone, with ideal bias and pair currents, driven at FOLD_B with Cc in
-place, the divider's 40 kOhm and the rated load, and 1.0 V peak at 100 kHz on OUT
-(`benches/core/output_stage.sp`). Run C uses the extracted core and run B the same stage
+place, the divider's 40 kOhm and its 2 pF (Cf in series with Cg) and the rated load, and
+1.0 V peak at 100 kHz on OUT (`benches/core/output_stage.sp`). Run C uses the extracted core and run B the same stage
 with the real bias and input blocks (`benches/blocks/output_stage.sp`, `doc/results/blocks.txt`):
 
 | Corner | Larger of HD2 and HD3, C | HD2, B | HD3, B |
 |---|---|---|---|
-| tt | -58.3 dBc | -58.8 dBc | -82.5 dBc |
-| ss_cold | -59.4 dBc | -57.8 dBc | -78.0 dBc |
-| ff_hot | -57.4 dBc | -58.9 dBc | -79.0 dBc |
-| ss_hot | | -63.3 dBc | -67.8 dBc |
+| tt | RUNC_TT | -58.6 dBc | -81.1 dBc |
+| ss_cold | RUNC_SS | -57.8 dBc | -78.3 dBc |
+| ff_hot | RUNC_FF | -58.8 dBc | -77.5 dBc |
+| ss_hot | | -63.5 dBc | -66.9 dBc |
 
 The budget asks -44 dBc of the stage, and the closed loop divides each harmonic by the
 loop gain at its own frequency.
@@ -238,23 +274,35 @@ Output pair overdrive, |Vgs| - |Vth| from the device's own threshold, with the r
 | Output | Device | tt | ss_hot |
 |---|---|---|---|
 | 0.5 V | NMOS, sinking 0.30 mA at tt | 0.133 V | 0.178 V |
-| 2.5 V | PMOS, sourcing 0.40 mA at tt | 0.141 V | 0.172 V |
+| 2.5 V | PMOS, sourcing 0.40 mA at tt | 0.142 V | 0.172 V |
 
 ### Capacitive load
 
-The specification rates 20 pF. With heavier loads beside it the margin falls, because Cc
-(1.5 pF) was halved for supply rejection (run L, extracted core):
+The specification rates 20 pF. The isolation network keeps the margin with heavier loads:
+xriso parts the load from the output pair, so the load's capacitance no longer sits inside
+the Miller loop, and Cf with Cg takes the feedback from DRIVE at high frequency, so the
+pole that xriso forms with the load stays out of the loop as well. xriso alone makes the
+margin worse: with Cf and Cg taken out of a copy of the divider, a schematic loop run gives
+34.6 degrees with 100 pF at ff_hot and 2.5 V out. The load_margin row holds 45 degrees with 100 pF beside the
+rated load at every corner, and reads 64.0 degrees at worst (ss_hot, 2.5 V out, run A).
 
-| Corner | Margin with 100 pF more, worst of 0.5, 1.5, 2.5 V | Largest extra load for 45 deg |
-|---|---|---|
-| tt | 44.8 deg | 98 pF |
-| ss_cold | 47.6 deg | 117 pF |
-| ff_hot | 40.8 deg | 76 pF |
-| ss_hot | 40.8 deg | 76 pF |
+Smallest phase margin of 0.5, 1.5 and 2.5 V out against the whole load, the rated 10 kOhm
+beside it (run L, extracted core):
 
-The margin is lowest at 2.5 V out, where the output pole falls with the load. The
-load_margin row (45 degrees minimum with 100 pF more) is not built and stands on
-`signoff/pending`.
+| Load | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| 20 pF | 79.6 deg | 81.2 deg | 76.9 deg | 77.0 deg |
+| 70 pF | 69.1 deg | 71.0 deg | 66.4 deg | 66.1 deg |
+| 120 pF | 67.1 deg | 69.0 deg | 64.6 deg | 64.0 deg |
+| 220 pF | 67.2 deg | 69.6 deg | 64.5 deg | 63.3 deg |
+| 520 pF | 65.5 deg | 70.7 deg | 61.0 deg | 59.1 deg |
+| 1 nF | 56.5 deg | 63.0 deg | 51.6 deg | 49.7 deg |
+| Largest extra load for 45 deg | 1.83 nF | 2.38 nF | 1.44 nF | 1.30 nF |
+
+![Phase margin against load capacitance](doc/load_margin.png)
+
+Before the network the margin with 100 pF more was 40.8 degrees at ff_hot and ss_hot, and
+45 degrees held only up to 76 pF more there (the same record at commit 5bd97f0).
 
 ### Operating point
 
@@ -270,7 +318,7 @@ run B, schematic core, `doc/results/blocks.txt`):
 | seine_trim (reference, units, local rail) | 4.1 uA | under 5 uA |
 | total, divider included | 457 uA | about 520 uA |
 
-The extracted core draws 18 uA more at tt (run A, 0.474 mA). Its floating pair and stack
+The extracted core draws 18 uA more at tt (run A, 0.475 mA). Its floating pair and stack
 tops are drawn as two fingers of half the width for the ABBA placement, which moves the
 translinear loop's quiescent current a little. The reference gives 10.0 uA on each of
 IB_INPUT, IB_CORE_P and IB_CORE_N and 2.0 uA on IB_TRIM at tt, 7.5 uA and 1.5 uA at
@@ -287,7 +335,8 @@ domain through a PMOS, a high pin must come within that device's threshold of VD
 static CMOS levels from the same supply meet.
 
 Open pins read code 16. TRIM4 is pulled up by xmpu4 (w=2u l=2u, 0.83 uA at ss_cold and
-1.1 uA at tt, a mirror of the DAC's reference) and TRIM3 to TRIM0 are pulled down by copies
+1.1 uA at tt, a mirror of the DAC's reference, behind the cascode xmpc4 with its gate on
+vlo) and TRIM3 to TRIM0 are pulled down by copies
 of xmrd (80 to 162 nA). A pin left low by its keeper needs 310 to 367 nA to flip, so the
 pull-up has better than twice that at ss_cold; a 250 nA version (l=6u) lost to the keeper
 there. The open-pin bench drives code 16 through 1 kOhm with 10 ns edges, then reads the
@@ -297,24 +346,29 @@ corner (run A).
 
 ### Device voltages
 
-The stress benches take the terminal voltages of all 131 MOS devices of the buffer and
+The stress benches take the terminal voltages of all 136 MOS devices of the buffer and
 check them against the 3.3 V rating of the HV devices (`seine_drive.stress`, run B,
-`doc/results/blocks.txt`). The
-static bench covers 0.5, 1.5 and 2.5 V output at codes 0, 16 and 31 at the four corners.
+`doc/results/blocks.txt`). The static bench covers 0.5, 1.5 and 2.5 V output at codes 0, 16 and 31 at the four corners.
 The transient benches, at ff_hot, ramp the supply from 0 to 3.6 V in 2 us with the pins
 low, and step the code from 16 to 15 and back with 1 ns pin edges through 200 Ohm.
 
 | Case | Gate-source | Gate-drain | Drain-source | Gate-bulk |
 |---|---|---|---|---|
-| static, tt | 2.82 V (xdpo2) | 2.82 V (xdpo1) | 2.82 V | 3.30 V |
-| static, ss_cold | 2.52 V (xdpo2) | 2.52 V (xdpo1) | 2.52 V | 3.00 V |
-| static, ff_hot | 3.13 V (xdpo2) | 3.13 V (xdpo1) | 3.13 V | 3.60 V |
-| static, ss_hot | 2.53 V (xdpo2) | 2.53 V (xdpo1) | 2.53 V | 3.00 V |
-| supply ramp, ff_hot | 2.13 V (xdpo2) | 3.06 V (trim switch) | 3.49 V | 3.60 V |
-| code change, ff_hot | 2.39 V (trim pin device) | 2.61 V (trim switch) | 2.97 V | 3.82 V |
+| static, tt | 2.84 V (xdpo2) | 2.84 V (xdpo1) | 3.30 V (xmpd3) | 3.30 V |
+| static, ss_cold | 2.55 V (xdno2) | 2.55 V (xdno1) | 3.00 V (xmpd3) | 3.00 V |
+| static, ff_hot | 3.15 V (xdpo2) | 3.15 V (xdpo1) | 3.60 V (xmpd3) | 3.60 V |
+| static, ss_hot | 2.56 V (xdno2) | 2.56 V (xdno1) | 3.00 V (xmpd3) | 3.00 V |
+| supply ramp, ff_hot | 2.16 V (xmpin4) | 3.06 V (xmsa0) | 3.52 V (xmrc) | 3.60 V |
+| code change, ff_hot | 2.37 V (xmpin4) | 2.95 V (xmpd0) | 3.60 V (xmpd2) | 3.82 V |
 
-No gate sees more than 3.3 V to its source or drain. The largest static gate voltages are those of the PMOS dummies beside xmsp1, whose gates sit at VDD while OUT is at 0.5 V, so they are off and their oxide sees VDD less OUT. These gates see more than 3.3 V to
-their bulk with the channel formed, and are listed for that reason:
+No gate sees more than 3.3 V to its source or drain. The largest static gate voltages are
+those of the dummies beside the replicas, whose gates sit on their rail while DRIVE is at
+the other end of the swing, so they are off and their oxide sees the supply less DRIVE.
+The whole supply across drain and source falls on the pull-downs of TRIM3 to TRIM0 while
+a pin is driven high. TRIM4's pull-up xmpu4 sits behind a cascode, xmpc4, whose gate is on
+vlo: without it a pin held low during a supply ramp put 3.35 V across xmpu4's gate and
+drain at the slow, cold crossing at 3.6 V, where the DAC's reference was not yet up. These gates see more
+than 3.3 V to their bulk with the channel formed, and are listed for that reason:
 
 | Devices | Gate-bulk | Where | Why |
 |---|---|---|---|
@@ -363,15 +417,16 @@ ss_high_cold until it gained nodesets. `doc/failures.md` gives the fixes.
 tie distance (LU.b, every part of an N+ area outside an n-well within 20 um of a substrate
 tie), the same reach for every part of each n-well, MOS channel and rppd body, and the
 spacing beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It fails when any count is not
-zero. On the drawn core all three are 0, with 21 N+ areas, 4 n-wells, 134 channels, one
-rppd body and 9 substrate ties. The earlier drawing (commit 2b7a905), with no tie in its
+zero. On the drawn core all three are 0, with 21 N+ areas, 4 n-wells, 134 channels, two
+rppd bodies (Rz and xriso) and 10 substrate ties. The earlier drawing (commit 2b7a905), with no tie in its
 PMOS half, counted 70 shapes out of reach. The kit's own DRC deck gives zero errors and LVS
 a unique match (run C).
 
 ## Use
 
 Two commands do all the set-up on a fresh machine. The main job draws the core and runs
-every bench on the whole circuit at the typical corner:
+every bench of the buffer at the typical corner, the open-pin bench and the model bench
+included:
 
 ```
 make typical
@@ -394,7 +449,7 @@ make test
 | `make schematic` | every bench at every corner with the schematic core (run S), into `doc/results/schematic.txt` |
 | `make blocks` | block benches at the four corners and the transient stress cases (run B), into `doc/results/blocks.txt` |
 | `make crossings` | the short benches at the five crossings (run X), into `doc/results/crossings.txt` |
-| `make load-margin` | phase margin with 100 pF beside the rated load and the largest load for 45 degrees, into `doc/results/load_margin.txt` |
+| `make load-margin` | phase margin against the load from 20 pF to 1 nF and the largest load for 45 degrees, into `doc/results/load_margin.txt` and `doc/load_margin.png` |
 | `make offset-drift` | the 30 trimmed samples read again at -40 and 105 C |
 | `make spectra` | model and transistor THD at 20 and 100 kHz on long FFTs, into `doc/results/spectra.txt` |
 | `make yield` | the model's trim yield over 300 mismatch samples beside the 30 transistor samples, into `doc/results/yield.txt` |
@@ -407,8 +462,8 @@ cores that `make schematic`, `make blocks` and `make crossings` use.
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone with an empty HOME it took 586 s of wall time on 8 cores at commit 925f856,
-with the planted faults included.
+clean clone with an empty HOME it took RUNA_WALL s of wall time on 8 cores at commit
+RUNA_COMMIT, with the planted faults included (run A).
 
 ## Sign-off
 
@@ -421,14 +476,13 @@ is built and met. CI fails on any other verdict than `SIGNOFF PASS` or `SIGNOFF 
 row once met fails it when missed, and a row that is not met or not built stands in
 `signoff/pending` with its reason.
 
-`signoff/pending` holds five rows of the project's own that are not built: short_current
-and short_release (the output current limit with its fold-back), supply_dip and
-supply_recovery (the supply monitor), and load_margin (the isolation resistor with Cf and
-Cg). The limit and the compensation are drawn and simulated on the git branch `limit`, but
-with the limit in the core the model's open-loop stage decks find no operating point at
-ss_cold, and the supply monitor broke the buffer's operating point at every corner
-(`doc/failures.md`). Open trim pins, the fifth protection, are built and held by the
-`open_pins` row.
+`signoff/pending` holds six items of the project's own that are not built, all of them
+protections at the pins: short_current and short_release (the output current limit with
+its fold-back) with its planted layout fault sense_gate_on_rail, and supply_dip,
+supply_recovery and monitor_release (the supply monitor). A first build of both, on a side
+branch that was not kept, broke the buffer's operating point, and `doc/failures.md`
+describes those circuits and why. The isolation network with its load_margin row and the
+open trim pins with their open_pins row are built and met.
 
 Planted faults, each a patch that sign-off applies to a copy of the project:
 

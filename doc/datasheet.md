@@ -3,9 +3,10 @@
 seine-drive is a non-inverting buffer with a gain of 2 for the laser-bias and
 modulation-set DAC outputs of an optical transceiver, on IHP SG13G2 with sg13_hv MOS
 devices. It takes 0.25 to 1.25 V from a DAC and drives 0.5 to 2.5 V into 10 kOhm in
-parallel with 20 pF. A class-AB output stage with Monticelli floating control keeps THD
-at -87 dB or better at 100 kHz at every corner while drawing 0.47 mA at typical, and a
-5-bit trim on pins brings the input offset under 0.6 mV at 27 C.
+parallel with 20 pF, and stays stable with up to 1 nF. A class-AB output stage with
+Monticelli floating control keeps THD at -87 dB or better at 100 kHz at every corner while
+drawing 0.475 mA at typical, and a 5-bit trim on pins brings the input offset under 0.6 mV
+at 27 C.
 
 Every figure below names where it comes from: the extracted core with the other blocks
 as schematic (extracted), the schematic of every block (schematic), or the behavioural
@@ -42,7 +43,7 @@ driver must sink or source that much, and every pin left open reads code 16.
 | Input voltage | 0.25 | | 1.25 | V |
 | Source resistance | | 1 | | kOhm |
 | Load resistance, returned to 1.5 V | | 10 | | kOhm |
-| Load capacitance | | 20 | | pF |
+| Load capacitance | | 20 | 1000 | pF |
 
 The corners are tt (typical, 3.3 V, 27 C), ss_cold (slow MOS and passives, 3.0 V,
 -40 C), ff_hot (fast MOS and passives, 3.6 V, 105 C) and ss_hot (slow MOS with fast
@@ -56,29 +57,31 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | Parameter | Condition | Limit | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Closed-loop gain | input 0.25 to 1.25 V, from power-up, tt | 1.99 to 2.01 | | 2.000007 | | V/V | extracted | A |
-| Tracking error, OUT - 2 INP | 10 kHz sweep of the input range, untrimmed | 20 max | 1.16 | 1.24 | 1.48 | mV | extracted | A |
-| Open-loop differential gain A_d | OUT at 0.5, 1.5 and 2.5 V | 66 min | 80.1 | 105.5 | 111.7 | dB | extracted | A |
-| Phase margin | gain-of-2 loop, OUT at 0.5, 1.5 and 2.5 V | 55 min | 73.2 | 77.9 | 83.4 | deg | extracted | A |
-| Unity-gain crossover of the loop | tt, OUT at 1.5 V | | | 6.9 | | MHz | extracted | A |
-| THD | 100 kHz, 2 Vpp out | -60 max | -90.8 | -90.3 | -87.5 | dB | extracted | A |
-| THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.9 | -104.6 | -92.7 | dB | model | A |
-| Model against transistors, THD | 100 kHz | 3 max | 0.00 | 0.10 | 0.22 | dB | model | A |
-| Settling to 0.1 % | 1 V output step | 1000 max | 112 | 152 | 189 | ns | extracted | A |
-| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 2.00 (sigma) | | mV | extracted | A |
-| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.006 | | 0.328 | mV | extracted | A |
+| Tracking error, OUT - 2 INP | 10 kHz sweep of the input range, untrimmed | 20 max | 1.24 | 1.39 | 1.55 | mV | extracted | A |
+| Open-loop differential gain A_d | OUT at 0.5, 1.5 and 2.5 V | 66 min | 80.0 | 105.4 | 111.6 | dB | extracted | A |
+| Phase margin | gain-of-2 loop, OUT at 0.5, 1.5 and 2.5 V | 55 min | 76.9 | 80.9 | 85.8 | deg | extracted | A |
+| Phase margin with 100 pF beside the rated load | OUT at 0.5, 1.5 and 2.5 V | 45 min | 64.0 | 67.5 | 71.8 | deg | extracted | A |
+| Unity-gain crossover of the loop | tt, OUT at 1.5 V | | | 6.4 | | MHz | extracted | A |
+| THD | 100 kHz, 2 Vpp out | -60 max | -90.4 | -89.9 | -87.2 | dB | extracted | A |
+| THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.5 | -104.3 | -92.6 | dB | model | A |
+| Model against transistors, THD | 100 kHz | 3 max | 0.04 | 0.16 | 0.30 | dB | model | A |
+| Settling to 0.1 % | 1 V output step | 1000 max | 286 | 334 | 381 | ns | extracted | A |
+| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.97 (sigma) | | mV | extracted | A |
+| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.008 | | 0.353 | mV | extracted | A |
 | Trim range, shorter side from code 16 | 27 C, 3.3 V | 10 min | | 10.61 | | mV | extracted | A |
 | Trim step, mean | 27 C, 3.3 V | 0.55 to 0.75 | | 0.707 | | mV | extracted | A |
-| Quiescent current, divider included | 1.5 V out, tt | 0.6 max | | 0.474 | | mA | extracted | A |
-| Rz times the smallest output-stage gm | 21 levels over the 0.5 to 2.5 V swing | 1.0 min | 1.80 | 1.89 | 1.92 | | extracted | A |
-| Start-up after a 2 us or 200 us supply ramp | to within 10 mV of 2 INP | 10 max | 0 | 0.034 | 0.098 | us | extracted | A |
-| Restart of a held reference | supply up, released at 1 us | 10 max | 1.23 | 2.29 | 3.73 | us | extracted | A |
+| Quiescent current, divider included | 1.5 V out, tt | 0.6 max | | 0.475 | | mA | extracted | A |
+| Rz times the smallest output-stage gm | 21 levels over the 0.5 to 2.5 V swing | 1.0 min | 1.79 | 1.89 | 1.92 | | extracted | A |
+| Start-up after a 2 us or 200 us supply ramp | to within 10 mV of 2 INP | 10 max | 0 | 0.039 | 0.143 | us | extracted | A |
+| Restart of a held reference | supply up, the slower of two releases | 10 max | 1.24 | 2.36 | 3.72 | us | extracted | A |
 | PSRR, input-referred | 10 kHz, tt (stretch) | 60 min | | 63.4 | | dB | extracted | A |
-| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | -59.4 | -58.3 | -57.4 | dBc | extracted | C |
-| Model's stage fit against an FFT of the same run | 100 kHz, 1 V peak | 1 max | 0.07 | 0.19 | 0.84 | dB | model | A |
-| THD floor margin of the bench | 100 kHz | 20 min | 67.7 | 73.5 | 78.8 | dB | extracted | A |
+| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | RUNC_MIN | RUNC_TT | RUNC_MAX | dBc | extracted | C |
+| Model's stage fit against an FFT of the same run | 100 kHz, 1 V peak | 1 max | 0.10 | 0.18 | 0.79 | dB | model | A |
+| THD floor margin of the bench | 100 kHz | 20 min | 70.7 | 76.5 | 80.3 | dB | extracted | A |
+| Offset with every trim pin open, against code 16 | from power-up and after driven pins are let go | 0.35 max | 0.000 | 0.000 | 0.000 | mV | extracted | A |
 
-The restart, THD floor and model estimator rows are the project's own, beside the
-specification's. Every corner's figure of each row is in `spec/values.csv` of run A.
+The restart, THD floor, model estimator, open-pin and load-margin rows are the project's
+own, beside the specification's. Every corner's figure of each row is in `spec/values.csv` of run A.
 
 ![Loop gain and phase](loop_gain.png)
 
@@ -87,7 +90,7 @@ specification's. Every corner's figure of each row is in `spec/values.csv` of ru
 ## Distortion
 
 The THD at 100 kHz comes from a transient of the whole buffer, 2 Vpp out, read on an FFT
-after two periods (run A). The behavioural model (below) predicts it within 0.22 dB at
+after two periods (run A). The behavioural model (below) predicts it within 0.30 dB at
 every corner. The long spectra, 2^18 points on the schematic netlists (`make spectra`,
 `doc/results/spectra.txt`):
 
@@ -110,16 +113,7 @@ offset, runs a binary search over the code, then measures both codes that bracke
 and keeps the smaller. Bit k steers 2^k units of 51.3 nA into FOLD_A, and one fixed unit
 flows into FOLD_B, so code 16 is the zero and the offset rises with the code.
 
-| Offset, 30 mismatch samples, tt (run A) | Mean | Sigma | Min | Max | Above 0.6 mV |
-|---|---|---|---|---|---|
-| untrimmed, code 16, 27 C | +0.02 mV | 2.00 mV | -3.42 mV | +3.87 mV | |
-| trimmed, 27 C | -0.02 mV | 0.20 mV | -0.32 mV | +0.33 mV | 0 |
-| trimmed, read at -40 C | -0.01 mV | 0.41 mV | -0.56 mV | +0.94 mV | 2 |
-| trimmed, read at 105 C | -0.07 mV | 0.56 mV | -0.99 mV | +1.24 mV | 8 |
-
-The table is from run A at commit 76e9c4f. In the CI run of commit 925f856, whose trim
-DAC carries the open-pin pulls, the 30 samples draw their mismatch afresh: the untrimmed
-sigma is 2.06 mV and the trimmed offset at most 0.328 mV.
+OFFSET_TABLE
 
 The production codes run from 11 to 21 (`make datasheet-data`, `doc/results/datasheet_data.txt`). The trim step follows the reference current over
 temperature (0.55 mV at ss_cold, 0.95 mV at ff_hot, from the model bench of run A) while
@@ -188,7 +182,7 @@ Input-referred, code 16, 1.5 V out, rated load, schematic core (`make datasheet-
 
 Whole buffer, divider included, code 16, 1.5 V out, rated load, schematic core (`make
 datasheet-data`). The specification holds the quiescent current at tt, where the
-extracted core draws 0.474 mA (run A).
+extracted core draws 0.475 mA (run A).
 
 | Corner | 3.0 V | 3.3 V | 3.6 V |
 |---|---|---|---|
@@ -214,31 +208,39 @@ the load at full swing, with the rated load (`make datasheet-data`, schematic co
 
 ## Capacitive load
 
-The rated load is 20 pF. With more capacitance beside it the phase margin falls, most at
-2.5 V out (`make load-margin`, `doc/results/load_margin.txt`, extracted core):
+The rated load is 20 pF. A 180 Ohm isolation resistor between the output pair and OUT,
+with the divider's capacitive twin taking the feedback from the pair side, holds the phase
+margin with heavier loads. The smallest margin of 0.5, 1.5 and 2.5 V out, with the rated
+10 kOhm beside the load (`make load-margin`, `doc/results/load_margin.txt`, extracted
+core):
 
-| Corner | Margin with 100 pF more, worst of 0.5, 1.5 and 2.5 V | Largest extra load for 45 deg |
-|---|---|---|
-| tt | 44.8 deg | 98 pF |
-| ss_cold | 47.6 deg | 117 pF |
-| ff_hot | 40.8 deg | 76 pF |
-| ss_hot | 40.8 deg | 76 pF |
+| Load | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| 20 pF | 79.6 deg | 81.2 deg | 76.9 deg | 77.0 deg |
+| 120 pF | 67.1 deg | 69.0 deg | 64.6 deg | 64.0 deg |
+| 520 pF | 65.5 deg | 70.7 deg | 61.0 deg | 59.1 deg |
+| 1 nF | 56.5 deg | 63.0 deg | 51.6 deg | 49.7 deg |
+| Largest load beside the rated 20 pF for 45 deg | 1.83 nF | 2.38 nF | 1.44 nF | 1.30 nF |
+
+![Phase margin against load capacitance](load_margin.png)
 
 ## Device voltages
 
 No gate sees more than 3.3 V to its source or drain over the static points, a 2 us supply
 ramp to 3.6 V and a code change with 1 ns pin edges (`make blocks`, `doc/results/blocks.txt`).
-The largest, 3.13 V at ff_hot, is the oxide of the off PMOS dummies beside xmsp1, whose
-gates sit at VDD while OUT is at 0.5 V. The NMOS of the trim
+The largest, 3.15 V at ff_hot, is the oxide of the off PMOS dummies beside xmsp1, whose
+gates sit at VDD while the output pair's drains are at 0.5 V. The pull-downs of TRIM3 to
+TRIM0 carry the whole supply from drain to source while a driver holds their pin high. The NMOS of the trim
 bit inverters and keepers see up to 3.60 V gate to bulk at 3.6 V, and up to 3.82 V while
 a pin edge overshoots, with their channel formed and about 2 V gate to source; the README
 lists them.
 
 ## Layout
 
-The core (`seine_core`) is drawn by script and measures 116.2 x 145.3 um (16,893 um2).
-It passes the kit's DRC deck with zero errors and matches its schematic in LVS (run C).
-Each output row is one diffusion with its translinear replica on the centre finger, and
-every n-well, channel and resistor body lies within 20 um of a substrate tie (`make rules`).
+The core (`seine_core`) is drawn by script and measures 116.2 x 145.3 um (16,893 um2),
+the isolation resistor included. It passes the kit's DRC deck with zero errors and matches
+its schematic in LVS (run C). Each output row is one diffusion with its translinear
+replica on the centre finger, and every n-well, channel and resistor body lies within 20 um
+of a substrate tie (`make rules`). Cf and Cg sit in the divider, which stays schematic.
 
 ![seine_core layout](seine_core_layout.png)

@@ -340,6 +340,20 @@ its code 15 still fell back at ss_cold). The transfer deck turns the servo back 
 AC runs, where its 1 F filter holds it open, so their operating point is the first one. No
 deck of the model bench then takes the transient fallback at any corner.
 
+## TRIM4's pull-up saw 3.35 V from gate to drain in a supply ramp
+
+The first run of `make crossings` with the open-pin pulls failed the supply-ramp stress
+bench at the slow, cold crossing at 3.6 V: xmpu4, TRIM4's pull-up, had 3.35 V between its
+gate and drain at the end of the 2 us ramp, with the pin held low.
+
+Cause: xmpu4's gate is the DAC's reference gate, which sits near VDD until IB_TRIM comes
+up, and its drain was the pin itself. The four corners did not show it (3.08 V at ff_hot).
+
+Fix: a cascode, xmpc4 (PMOS, w=2u l=0.5u, gate on vlo), between xmpu4 and TRIM4. It holds
+xmpu4's drain above vlo, so the largest gate-to-drain voltage of that ramp falls to 3.24 V,
+on the reference copy xmrc, and the open-pin bench still reads code 16 within 0.001 mV at
+every corner.
+
 ## Protections at the pins built on a side branch
 
 The entries below, up to the supply monitor's, were met while building the output current
