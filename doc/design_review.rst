@@ -283,11 +283,10 @@ made, read from the GDS, the extraction and the sign-off report.
      - Halving Cc raised PSRR but the margin with heavy loads fell, and no document gave
        it.
      - moderate
-     - Recorded, not mended in this round: with 100 pF beside the rated load the margin
-       is 40.8 to 50.4 degrees, and 45 degrees holds up to 76 pF at the hot corners and
-       98 pF at tt. Restoring it is later work, with a row of its own.
-     - ``make load-margin``, ``doc/results/load_margin.txt``; the row ``load_margin``
-       on ``signoff/pending``, not built
+     - First recorded: with 100 pF beside the rated load the margin was 40.8 to 50.4
+       degrees. Mended by the isolation network of R42 (xriso with Cf and Cg), which gives
+       64.0 degrees at worst with 100 pF and holds 45 degrees up to 1.3 nF.
+     - row ``load_margin`` (CI sign-off); ``make load-margin``, ``doc/results/load_margin.txt``
 
 Findings R27 to R36 concern the plans of the low range and of the protections at the pins.
 They were found on stand-in circuits and a trial clamp. Of them only R35 is built: a
@@ -405,7 +404,8 @@ R42 are covered today and R46 in part. The others are not built.
      - moderate
      - The isolation network lands first, with a row of its own.
      - row ``load_margin`` in ``signoff/seine_drive.toml`` (45 degrees minimum with 100 pF
-       beside the rated load at 0.5, 1.5 and 2.5 V out, every corner), row ``settling``
+       beside the rated load at 0.5, 1.5 and 2.5 V out, every corner, 64.0 degrees at worst
+       in the CI sign-off), row ``settling`` (381 ns at worst there)
    * - R43
      - A hold device of fixed size is too weak at the hot corners. It must sink 29.4 uA at
        ss_cold rising to 57.5 uA at ss_hot, and it gives 27 uA falling to 13 uA.

@@ -394,22 +394,25 @@ allow and the four corners skip (run X, extracted core, schematic blocks):
 | Row | ff_low_hot | ff_low_cold | ss_high_cold | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|
 | Closed-loop gain | 1.9998 | 2.0000 | 2.0000 | 2.0000 | 1.9999 |
-| Tracking error | 1.42 mV | 0.98 mV | 1.42 mV | 0.92 mV | 1.58 mV |
-| Open-loop gain A_d | 79.6 dB | 105.8 dB | 107.4 dB | 106.8 dB | 87.1 dB |
-| Phase margin | 72.8 deg | 73.4 deg | 79.0 deg | 73.6 deg | 78.0 deg |
-| Rz times gm2 | 1.84 | 1.97 | 1.98 | 1.82 | 1.81 |
-| Start-up | 0.027 us | 0.024 us | 0.040 us | 0.094 us | 0.046 us |
-| Restart | 1.85 us | 2.08 us | 2.28 us | 3.16 us | 2.12 us |
+| Tracking error | 1.49 mV | 1.12 mV | 1.58 mV | 1.06 mV | 1.70 mV |
+| Open-loop gain A_d | 79.4 dB | 105.6 dB | 107.2 dB | 106.7 dB | 86.9 dB |
+| Phase margin | 76.5 deg | 77.4 deg | 81.8 deg | 77.4 deg | 80.6 deg |
+| Phase margin with 100 pF more | 63.7 deg | 66.5 deg | 70.1 deg | 66.1 deg | 67.0 deg |
+| Rz times gm2 | 1.84 | 1.97 | 1.98 | 1.90 | 1.81 |
+| Start-up | 0.031 us | 0.028 us | 0.045 us | 0.125 us | 0.053 us |
+| Restart | 1.87 us | 2.15 us | 2.27 us | 3.22 us | 2.14 us |
 
 Every row is met at every crossing (run X, `doc/results/crossings.txt`). The block benches
 (bias, budget, class-AB minimum current, output stage, overdrive, supply rejection, stress,
-trim DAC) also ran at each crossing and passed, the output stage at -57.8 dBc or better.
+trim DAC) also ran at each crossing and passed, the output stage at -57.7 dBc or better.
 The rows held at tt only (quiescent current, trim range and step, PSRR) are not run there.
 In the first run of the crossings, with the start-up bench at its old time step and the
 restart bench starting from rest, the start-up and restart runs at ss_bcs_cold stopped on
 a time step, and two block benches stopped on ngspice's singular matrix warning at
 ff_low_cold. After the redraw the output-stage block bench lost its operating point at
-ss_high_cold until it gained nodesets. `doc/failures.md` gives the fixes.
+ss_high_cold until it gained nodesets. With the open-pin pulls in, the supply-ramp stress
+bench failed at ss_high_cold until TRIM4's pull-up gained its cascode. `doc/failures.md`
+gives the fixes.
 
 ### Kit rules on the drawn core
 
@@ -433,8 +436,9 @@ make typical
 ```
 
 The tests of the measurements, the trim procedure, the post-processing, the block runner,
-the stress check and the kit rule script (they install numpy, pytest and klayout's Python
-module when these are missing):
+the stress check, the kit rule script and the commits that the documents cite (they
+install numpy, pytest and klayout's Python module when these are missing, and need the
+clone's whole history):
 
 ```
 make test
