@@ -113,12 +113,20 @@ offset, runs a binary search over the code, then measures both codes that bracke
 and keeps the smaller. Bit k steers 2^k units of 51.3 nA into FOLD_A, and one fixed unit
 flows into FOLD_B, so code 16 is the zero and the offset rises with the code.
 
-OFFSET_TABLE
+| Offset, 30 mismatch samples, tt (run A) | Mean | Sigma | Min | Max | Above 0.6 mV |
+|---|---|---|---|---|---|
+| untrimmed, code 16, 27 C | +0.03 mV | 1.61 mV | -3.22 mV | +3.66 mV | |
+| trimmed, 27 C | +0.06 mV | 0.19 mV | -0.32 mV | +0.34 mV | 0 |
+| trimmed, read at -40 C | +0.06 mV | 0.34 mV | -0.62 mV | +0.77 mV | 3 |
+| trimmed, read at 105 C | +0.03 mV | 0.47 mV | -0.89 mV | +0.99 mV | 8 |
+
+The sigmas are sample standard deviations (n - 1) of the per-sample figures, which `make
+datasheet-data` reads from the same 30 runs (`doc/results/datasheet_data.txt`).
 
 The production codes run from 11 to 21 (`make datasheet-data`, `doc/results/datasheet_data.txt`). The trim step follows the reference current over
 temperature (0.55 mV at ss_cold, 0.95 mV at ff_hot, from the model bench of run A) while
 the offset it cancels comes mostly from threshold mismatch, so a part trimmed at 27 C
-drifts by up to about 1.2 mV at 105 C. The specification holds the trimmed offset at
+drifts by up to about 1 mV at 105 C. The specification holds the trimmed offset at
 27 C only.
 
 The trim yield, from the model's Monte Carlo of the same procedure over 300 mismatch
