@@ -107,8 +107,8 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 | THD at 100 kHz, 2 Vpp | -60 dB max | -87.3 dB | -87.2 dB | ff_hot |
 | THD above its numerical floor | 20 dB min | 70.3 dB | 70.7 dB | ss_hot |
 | Settling of a 1 V step to 0.1 % | 1000 ns max | 383 ns | 381 ns | ss_cold |
-| Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | 0.35 mV | tt |
-| Offset sigma before trim | reported | 1.88 mV | 1.97 mV | tt |
+| Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | 0.34 mV | tt |
+| Offset sigma before trim | reported | 2.04 mV | 1.61 mV | tt |
 | Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.475 mA | tt |
 | Rz times the smallest output-stage gm | 1.0 min | 1.77 | 1.79 | ss_hot, 2.5 V |
 | Closed-loop gain from power-up | 1.99 to 2.01 | 2.000003 | 2.000007 | tt |
@@ -127,9 +127,9 @@ The restart, THD floor, model estimator, open-pin and load-margin rows are the p
 own, beside the specification's. The model rows come from the model bench, whose own runs
 use the extracted core; run S does not run it. The offset figures of runs A and S differ
 because the extracted core has its own mismatch draw. Both were measured on the same 30
-seeds. Run A is the clean-clone CI run of commit RUNA_COMMIT, which took RUNA_WALL s of
-wall time on 8 cores, and run S is the record at commit 1f0e1ad, which holds the same
-circuit and benches.
+seeds. Run A is the clean-clone CI run of commit 16be39f, which took 562 s of
+wall time on 8 cores, and run S is the record of `make schematic` at the same commit. The
+commits after it change documents and records only.
 
 The isolation network raised the settling time from 189 to 381 ns (run A before and after),
 because above about 2 MHz the feedback comes from DRIVE and below it from OUT, and the
@@ -229,7 +229,7 @@ ff_hot. A stage model built on the DC transfer would miss by that much, so the m
 its transient stage terms (run A, model bench).
 
 The same bench gives the input noise density (57.2 nV/rtHz at 10 kHz at tt, the divider
-6.7 % of the power), the offset sigma over 60 mismatch seeds (1.72 mV at tt), the trim
+6.7 % of the power), the offset sigma over 60 mismatch seeds (1.54 mV at tt), the trim
 step from the bit currents, and the trim yield of the production procedure run against a
 model instrument (100 % at every corner). `make spectra` and `make yield` run the long
 versions (`doc/results/spectra.txt`, `doc/results/yield.txt`), and `doc/datasheet.md`
@@ -242,9 +242,9 @@ bench reads each sample again at -40 and 105 C at its production code (run A, 30
 
 | Temperature | Trimmed offset | Samples above 0.6 mV |
 |---|---|---|
-| 27 C | 0.008 to 0.35 mV, as magnitudes | 0 |
-| -40 C | -0.94 to +1.10 mV | 3 |
-| 105 C | -0.96 to +0.98 mV | 7 |
+| 27 C | 0.014 to 0.34 mV, as magnitudes | 0 |
+| -40 C | -0.62 to +0.77 mV | 3 |
+| 105 C | -0.89 to +0.99 mV | 8 |
 
 The trim step follows the reference current over temperature while the offset it cancels
 comes mostly from threshold mismatch, so a sample trimmed to a few tenths of a millivolt
@@ -260,9 +260,9 @@ with the real bias and input blocks (`benches/blocks/output_stage.sp`, `doc/resu
 
 | Corner | Larger of HD2 and HD3, C | HD2, B | HD3, B |
 |---|---|---|---|
-| tt | RUNC_TT | -58.6 dBc | -81.1 dBc |
-| ss_cold | RUNC_SS | -57.8 dBc | -78.3 dBc |
-| ff_hot | RUNC_FF | -58.8 dBc | -77.5 dBc |
+| tt | -58.2 dBc | -58.6 dBc | -81.1 dBc |
+| ss_cold | -59.4 dBc | -57.8 dBc | -78.3 dBc |
+| ff_hot | -57.3 dBc | -58.8 dBc | -77.5 dBc |
 | ss_hot | | -63.5 dBc | -66.9 dBc |
 
 The budget asks -44 dBc of the stage, and the closed loop divides each harmonic by the
@@ -466,8 +466,8 @@ cores that `make schematic`, `make blocks` and `make crossings` use.
 
 `.ci/run` installs what it needs, runs `make test`, draws the core, runs `make rules`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. On a
-clean clone with an empty HOME it took RUNA_WALL s of wall time on 8 cores at commit
-RUNA_COMMIT, with the planted faults included (run A).
+clean clone with an empty HOME it took 562 s of wall time on 8 cores at commit
+16be39f, with the planted faults included (run A).
 
 ## Sign-off
 

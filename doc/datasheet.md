@@ -14,10 +14,11 @@ model (model), and the run that made it.
 
 | Run | Command | Netlist | Record |
 |---|---|---|---|
-| A | `signoff run signoff/seine_drive.toml`, the CI run | extracted core, 30 fixed-seed mismatch samples for the offset rows | the CI log |
-| C | `signoff run signoff/seine_core.toml`, the CI run | extracted core alone | the CI log |
+| A | `signoff run signoff/seine_drive.toml`, the clean-clone CI run of commit 16be39f | extracted core, 30 fixed-seed mismatch samples for the offset rows | the CI log |
+| C | `signoff run signoff/seine_core.toml`, the same CI run | extracted core alone | the CI log |
 | B | `make blocks` | schematic | `doc/results/blocks.txt` |
 | X | `make crossings` | extracted core | `doc/results/crossings.txt` |
+| L | `make load-margin` | extracted core | `doc/results/load_margin.txt` |
 
 ## Pins
 
@@ -66,8 +67,8 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.5 | -104.3 | -92.6 | dB | model | A |
 | Model against transistors, THD | 100 kHz | 3 max | 0.04 | 0.16 | 0.30 | dB | model | A |
 | Settling to 0.1 % | 1 V output step | 1000 max | 286 | 334 | 381 | ns | extracted | A |
-| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.97 (sigma) | | mV | extracted | A |
-| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.008 | | 0.353 | mV | extracted | A |
+| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.61 (sigma) | | mV | extracted | A |
+| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.014 | | 0.339 | mV | extracted | A |
 | Trim range, shorter side from code 16 | 27 C, 3.3 V | 10 min | | 10.61 | | mV | extracted | A |
 | Trim step, mean | 27 C, 3.3 V | 0.55 to 0.75 | | 0.707 | | mV | extracted | A |
 | Quiescent current, divider included | 1.5 V out, tt | 0.6 max | | 0.475 | | mA | extracted | A |
@@ -75,7 +76,7 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | Start-up after a 2 us or 200 us supply ramp | to within 10 mV of 2 INP | 10 max | 0 | 0.039 | 0.143 | us | extracted | A |
 | Restart of a held reference | supply up, the slower of two releases | 10 max | 1.24 | 2.36 | 3.72 | us | extracted | A |
 | PSRR, input-referred | 10 kHz, tt (stretch) | 60 min | | 63.4 | | dB | extracted | A |
-| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | RUNC_MIN | RUNC_TT | RUNC_MAX | dBc | extracted | C |
+| Output-stage HD2 and HD3, the larger | stage alone, 100 kHz, 1 V peak | -44 max | -59.4 | -58.2 | -57.3 | dBc | extracted | C |
 | Model's stage fit against an FFT of the same run | 100 kHz, 1 V peak | 1 max | 0.10 | 0.18 | 0.79 | dB | model | A |
 | THD floor margin of the bench | 100 kHz | 20 min | 70.7 | 76.5 | 80.3 | dB | extracted | A |
 | Offset with every trim pin open, against code 16 | from power-up and after driven pins are let go | 0.35 max | 0.000 | 0.000 | 0.000 | mV | extracted | A |
@@ -219,8 +220,7 @@ the load at full swing, with the rated load (`make datasheet-data`, schematic co
 The rated load is 20 pF. A 180 Ohm isolation resistor between the output pair and OUT,
 with the divider's capacitive twin taking the feedback from the pair side, holds the phase
 margin with heavier loads. The smallest margin of 0.5, 1.5 and 2.5 V out, with the rated
-10 kOhm beside the load (`make load-margin`, `doc/results/load_margin.txt`, extracted
-core):
+10 kOhm beside the load (run L, `doc/results/load_margin.txt`, extracted core):
 
 | Load | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
