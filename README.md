@@ -127,14 +127,15 @@ The restart, THD floor, model estimator, open-pin and load-margin rows are the p
 own, beside the specification's. The model rows come from the model bench, whose own runs
 use the extracted core; run S does not run it. The offset figures of runs A and S differ
 because the extracted core has its own mismatch draw. Both were measured on the same 30
-seeds. Run A is the clean-clone CI run of commit 16be39f, which took 562 s of
-wall time on 8 cores, and run S is the record of `make schematic` at the same commit. The
-commits after it change documents and records only.
+seeds. Run A is the clean-clone CI run of commit 16be39f, which took 562 s of wall time on
+8 cores, and run S is the record of `make schematic` at the same commit. The commits after
+it change documents and records only.
 
-The isolation network raised the settling time from 189 to 381 ns (run A before and after),
-because above about 2 MHz the feedback comes from DRIVE and below it from OUT, and the
-handover through the divider and the 8 pF of Cf and Cg settles at the divider's pace. The
-phase margin with the rated load rose from 73.2 to 76.9 degrees at its worst.
+The isolation network raised the settling time from 189 to 381 ns, because above about
+2 MHz the feedback comes from DRIVE and below it from OUT, and the handover through the
+divider and the 8 pF of Cf and Cg settles at the divider's pace. The phase margin with the
+rated load rose from 73.2 to 76.9 degrees at its worst. The earlier figures are those of
+the clean-clone CI run of commit 925f856, before the network.
 
 The open-loop gain is the amplifier's differential gain A_d, read as -v(OUT) / v(INN) at
 1 Hz from the loop bench's voltage injection with INP at AC ground. That reads

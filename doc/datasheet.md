@@ -97,10 +97,10 @@ every corner. The long spectra, 2^18 points on the schematic netlists (`make spe
 
 | Corner | THD 100 kHz, transistors | THD 100 kHz, model | SFDR 100 kHz, model | THD 20 kHz, transistors | THD 20 kHz, model |
 |---|---|---|---|---|---|
-| tt | -91.2 dB | -91.2 dB | 91.4 dB | -106.3 dB | -106.0 dB |
-| ss_cold | -92.2 dB | -92.3 dB | 92.4 dB | -112.3 dB | -113.1 dB |
-| ff_hot | -87.6 dB | -87.4 dB | 88.1 dB | -92.4 dB | -92.4 dB |
-| ss_hot | -91.0 dB | -90.8 dB | 93.5 dB | -99.0 dB | -98.7 dB |
+| tt | -90.8 dB | -90.7 dB | 91.0 dB | -105.9 dB | -105.6 dB |
+| ss_cold | -91.8 dB | -91.9 dB | 92.1 dB | -111.7 dB | -112.4 dB |
+| ff_hot | -87.3 dB | -87.0 dB | 87.8 dB | -92.4 dB | -92.4 dB |
+| ss_hot | -90.5 dB | -90.3 dB | 93.2 dB | -98.8 dB | -98.5 dB |
 
 HD2 dominates at every corner. The output stage alone, driven at its gate with Cc in
 place, gives -57 to -59 dBc (run C), and the loop gain of 30 to 32 dB at 200 kHz divides it.
@@ -132,8 +132,8 @@ drifts by up to about 1 mV at 105 C. The specification holds the trimmed offset 
 
 The trim yield, from the model's Monte Carlo of the same procedure over 300 mismatch
 samples at tt (`make yield`, `doc/results/yield.txt`), is 100 %, with the largest residual
-0.371 mV. On the 30 seeds that both share, the model and the transistors pick the same
-code every time and their trimmed offsets differ by at most 8.4 uV.
+0.362 mV. On the 30 seeds that both share, the model and the transistors pick the same
+code every time and their trimmed offsets differ by at most 10.5 uV.
 
 ### Open trim pins
 

@@ -298,7 +298,7 @@ branch below found that the isolation resistor alone lowers the margin. On the e
 core the loop bench now gives 64.0 to 71.8 degrees with 100 pF (worst at ss_hot, 2.5 V out)
 and 76.9 degrees or more with the rated load. Settling of a 1 V step rose from 189 to 381 ns
 at ss_cold, because the feedback hands over from DRIVE to OUT through the divider and 8 pF.
-These figures are from `signoff run signoff/seine_drive.toml` on the commit that drew xriso.
+These figures are from the clean-clone CI run of commit 16be39f.
 
 ## The model's forward deck shorted DRIVE to its error source
 
