@@ -340,6 +340,26 @@ its code 15 still fell back at ss_cold). The transfer deck turns the servo back 
 AC runs, where its 1 F filter holds it open, so their operating point is the first one. No
 deck of the model bench then takes the transient fallback at any corner.
 
+## The code-change stress bench stopped on a singular matrix at ff_hot
+
+With the isolation network in, the first `make blocks` failed the code-change stress bench
+at ff_hot. Its operating point passed a singular-matrix warning at the divider's first node
+on the way through gmin stepping, and the block runner counts that warning as a failure.
+
+Fix: idle nodesets (OUT, DRIVE and FB at their levels, and the reference's three nodes), so
+the operating point needs no stepping. All 26 block runs then passed.
+
+## The two releases of the restart bench parted at ss_hot
+
+With the isolation network in, the restart bench's later release at ss_hot took 2.98 us
+against 2.69 us for the first, where they had agreed within 10 ns before.
+
+Cause: at ss_hot the held state's operating point comes from ngspice's transient fallback,
+with OUT 90 mV below its target, and it has not settled by the first release at 1 us.
+
+Fix: the row takes the slower of the two releases, with a test of each order in
+`tests/test_restart.py`. The worst is still 3.72 us, at ss_cold.
+
 ## TRIM4's pull-up saw 3.35 V from gate to drain in a supply ramp
 
 The first run of `make crossings` with the open-pin pulls failed the supply-ramp stress
