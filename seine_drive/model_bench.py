@@ -176,7 +176,7 @@ rservo deviation hold 1meg
 cservo hold 0 1
 bservo inn fb_level v = 20m * tanh(v(hold))
 
-* the top's blocks, code 16, with the divider loading OUT only
+* the top's blocks, code 16, with the divider a load on OUT and DRIVE and FB left open
 xbias    vdd 0 ib_input ib_core_p ib_core_n ib_trim seine_bias
 xinput   vdd 0 ib_input inp inn fold_a fold_b seine_input
 xcore    vdd 0 fold_a fold_b out drive ib_core_p ib_core_n seine_core
