@@ -850,14 +850,19 @@ cuts(VIA4, rz_x + 0.02, rz_y - 2.8, rz_x + RZ_W - 0.02, rz_y - 1.0)
 cuts(TOPVIA1, rz_x - 0.3, rz_y - 4.4, rz_x + RZ_W + 0.3, rz_y - 1.0,
      size=TOPCUT, space=TOPCUT_SPACE, enclosure=0.45)
 
-# substrate tie beside Rz, to the VSS spine on Metal4 under the DRIVE spine
+def tie_to_vss(x, y):
+    """A substrate tap's corner at (x, y) up to Metal4, strapped to the VSS spine under the DRIVE spine."""
+    vss_x0, vss_x1 = spines["VSS"]
+    via_stack(1, 4, x + 0.1, y, x + 0.9, y + 0.8)
+    box(METAL4, vss_x0, y, x + 0.9, y + 0.8)
+    cuts(VIA4, vss_x0, y, vss_x1, y + 0.8)
+    reach("VSS", y, y + 0.8)
+
+
+# substrate tie beside Rz
 tie_x = rz_x + RZ_W + 1.5
 draw_tap("n", tie_x, rz_y - 1.5, tie_x + 1.0, rz_y + 3.9)
-via_stack(1, 4, tie_x + 0.1, rz_y + 0.2, tie_x + 0.9, rz_y + 1.0)
-vss_x0, vss_x1 = spines["VSS"]
-box(METAL4, vss_x0, rz_y + 0.2, tie_x + 0.9, rz_y + 1.0)
-cuts(VIA4, vss_x0, rz_y + 0.2, vss_x1, rz_y + 1.0)
-reach("VSS", rz_y + 0.2, rz_y + 1.0)
+tie_to_vss(tie_x, rz_y + 0.2)
 
 cc_x = rz_x - 2.0
 cc_top = rz_y - 4.4 - 3.0
@@ -886,13 +891,10 @@ box(METAL1, riso_end + 0.13, riso_y0, riso_end + 2.9, riso_y1)
 via_stack(1, 5, riso_end + 0.5, riso_y0, riso_end + 2.9, riso_y1)
 pads = {"OUT": (riso_end + 0.5, riso_y0, riso_end + 2.9, riso_y1)}
 
-# substrate tie along the body, to the VSS spine on Metal4 under the DRIVE spine
+# substrate tie along the body
 riso_tie_y = riso_y + RISO_W + 1.5
 draw_tap("n", riso_x, riso_tie_y, riso_end, riso_tie_y + 1.0)
-via_stack(1, 4, riso_x + 0.1, riso_tie_y + 0.1, riso_x + 0.9, riso_tie_y + 0.9)
-box(METAL4, vss_x0, riso_tie_y + 0.1, riso_x + 0.9, riso_tie_y + 0.9)
-cuts(VIA4, vss_x0, riso_tie_y + 0.1, vss_x1, riso_tie_y + 0.9)
-reach("VSS", riso_tie_y + 0.1, riso_tie_y + 0.9)
+tie_to_vss(riso_x, riso_tie_y + 0.1)
 
 # a spine that serves one channel only is still long enough for its label
 for net, (x0, x1) in spines.items():
