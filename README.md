@@ -129,7 +129,8 @@ use the extracted core; run S does not run it. The offset figures of runs A and 
 because the extracted core has its own mismatch draw. Both were measured on the same 30
 seeds. Run A is the clean-clone CI run of commit 16be39f, which took 562 s of wall time on
 8 cores, and run S is the record of `make schematic` at the same commit. The commits after
-it change documents, records and one comment only.
+it change documents, records and one comment, and fold two tie straps of the drawing script
+into one helper, which leaves the drawn geometry unchanged (compared layer by layer).
 
 The isolation network raised the settling time from 189 to 381 ns, because above about
 2 MHz the feedback comes from DRIVE and below it from OUT, and the handover through the
