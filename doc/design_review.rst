@@ -442,3 +442,19 @@ R42 are covered today and R46 in part. The others are not built.
      - A falling threshold of about 2.8 V at ss_hot, and the row ``monitor_release`` over
        30 mismatch samples.
      - not built: the supply monitor
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R48
+     - The documents left the offset reading unnamed, and a margin near 50 degrees with
+       1 nF hid a step that rings.
+     - moderate
+     - Datasheet and README name the reading and qualify the margin.
+     - datasheet, "Offset and trim" and "Capacitive load"

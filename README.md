@@ -107,8 +107,8 @@ Figures are the worst over the four corners unless a corner is named. The runs:
 | THD at 100 kHz, 2 Vpp | -60 dB max | -87.3 dB | -87.2 dB | ff_hot |
 | THD above its numerical floor | 20 dB min | 70.3 dB | 70.7 dB | ss_hot |
 | Settling of a 1 V step to 0.1 % | 1000 ns max | 383 ns | 381 ns | ss_cold |
-| Offset after trim, 30 samples | 0.6 mV max | 0.35 mV | 0.34 mV | tt |
-| Offset sigma before trim | reported | 2.04 mV | 1.61 mV | tt |
+| Offset after trim, 30 samples (OUT/2 - INP at 0.75 V in) | 0.6 mV max | 0.35 mV | 0.34 mV | tt |
+| Offset sigma before trim (OUT/2 - INP at 0.75 V in) | reported | 2.04 mV | 1.61 mV | tt |
 | Quiescent current, divider included | 0.6 mA max | 0.457 mA | 0.475 mA | tt |
 | Rz times the smallest output-stage gm | 1.0 min | 1.77 | 1.79 | ss_hot, 2.5 V |
 | Closed-loop gain from power-up | 1.99 to 2.01 | 2.000003 | 2.000007 | tt |
@@ -280,13 +280,14 @@ Output pair overdrive, |Vgs| - |Vth| from the device's own threshold, with the r
 
 ### Capacitive load
 
-The specification rates 20 pF. The isolation network keeps the margin with heavier loads:
-xriso parts the load from the output pair, so the load's capacitance no longer sits inside
-the Miller loop, and Cf with Cg takes the feedback from DRIVE at high frequency, so the
-pole that xriso forms with the load stays out of the loop as well. xriso alone makes the
-margin worse: with Cf and Cg taken out of a copy of the divider, a schematic loop run gives
-34.6 degrees with 100 pF at ff_hot and 2.5 V out. The load_margin row holds 45 degrees with 100 pF beside the
-rated load at every corner, and reads 64.0 degrees at worst (ss_hot, 2.5 V out, run A).
+The specification rates 20 pF. The isolation network keeps the margin with heavier loads,
+though not the damping of a step (below the table): xriso parts the load from the output
+pair, so the load's capacitance no longer sits inside the Miller loop, and Cf with Cg
+takes the feedback from DRIVE at high frequency, so the pole that xriso forms with the
+load stays out of the loop as well. xriso alone makes the margin worse: with Cf and Cg
+taken out of a copy of the divider, a schematic loop run gives 34.6 degrees with 100 pF at
+ff_hot and 2.5 V out. The load_margin row holds 45 degrees with 100 pF beside the rated
+load at every corner, and reads 64.0 degrees at worst (ss_hot, 2.5 V out, run A).
 
 Smallest phase margin of 0.5, 1.5 and 2.5 V out against the whole load, the rated 10 kOhm
 beside it (run L, extracted core):
@@ -300,6 +301,11 @@ beside it (run L, extracted core):
 | 520 pF | 65.5 deg | 70.7 deg | 61.0 deg | 59.1 deg |
 | 1 nF | 56.5 deg | 63.0 deg | 51.6 deg | 49.7 deg |
 | Largest extra load for 45 deg | 1.83 nF | 2.38 nF | 1.44 nF | 1.30 nF |
+
+The margin does not describe the closed-loop step with these loads. Cf with Rf and the
+isolation resistor with the load put a lightly damped pair in the feedback path, so a step
+into 120 pF to 1 nF overshoots and rings although the margin holds. The settling row holds
+at the rated 20 pF.
 
 ![Phase margin against load capacitance](doc/load_margin.png)
 

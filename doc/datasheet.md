@@ -3,10 +3,10 @@
 seine-drive is a non-inverting buffer with a gain of 2 for the laser-bias and
 modulation-set DAC outputs of an optical transceiver, on IHP SG13G2 with sg13_hv MOS
 devices. It takes 0.25 to 1.25 V from a DAC and drives 0.5 to 2.5 V into 10 kOhm in
-parallel with 20 pF, and stays stable with up to 1 nF. A class-AB output stage with
-Monticelli floating control keeps THD at -87 dB or better at 100 kHz at every corner while
-drawing 0.475 mA at typical, and a 5-bit trim on pins brings the input offset under 0.6 mV
-at 27 C.
+parallel with 20 pF, and stays stable with up to 1 nF, though a step then overshoots and
+rings. A class-AB output stage with Monticelli floating control keeps THD at -87 dB or
+better at 100 kHz at every corner while drawing 0.475 mA at typical, and a 5-bit trim on
+pins brings the input offset under 0.6 mV at 27 C.
 
 Every figure below names where it comes from: the extracted core with the other blocks
 as schematic (extracted), the schematic of every block (schematic), or the behavioural
@@ -67,8 +67,8 @@ corners, typ at tt. The limit is the specification's; every row is met.
 | THD | 20 kHz, 2 Vpp out (stretch) | -70 max | -106.5 | -104.3 | -92.6 | dB | model | A |
 | Model against transistors, THD | 100 kHz | 3 max | 0.04 | 0.16 | 0.30 | dB | model | A |
 | Settling to 0.1 % | 1 V output step | 1000 max | 286 | 334 | 381 | ns | extracted | A |
-| Input offset, untrimmed | code 16, 30 samples, tt | reported | | 1.61 (sigma) | | mV | extracted | A |
-| Input offset, trimmed | 27 C, 3.3 V, 30 samples | 0.6 max | 0.014 | | 0.339 | mV | extracted | A |
+| Input offset, untrimmed | OUT/2 - INP at 0.75 V in, code 16, 30 samples, tt | reported | | 1.61 (sigma) | | mV | extracted | A |
+| Input offset, trimmed | OUT/2 - INP at 0.75 V in, 27 C, 3.3 V, 30 samples | 0.6 max | 0.014 | | 0.339 | mV | extracted | A |
 | Trim range, shorter side from code 16 | 27 C, 3.3 V | 10 min | | 10.61 | | mV | extracted | A |
 | Trim step, mean | 27 C, 3.3 V | 0.55 to 0.75 | | 0.707 | | mV | extracted | A |
 | Quiescent current, divider included | 1.5 V out, tt | 0.6 max | | 0.475 | | mA | extracted | A |
@@ -109,10 +109,14 @@ place, gives -57 to -59 dBc (run C), and the loop gain of 30 to 32 dB at 200 kHz
 
 ## Offset and trim
 
-The offset is trimmed once in production at 27 C and 3.3 V. The procedure measures the
-offset, runs a binary search over the code, then measures both codes that bracket zero
-and keeps the smaller. Bit k steers 2^k units of 51.3 nA into FOLD_A, and one fixed unit
-flows into FOLD_B, so code 16 is the zero and the offset rises with the code.
+The offset is trimmed once in production at 27 C and 3.3 V. The offset is read as OUT/2 -
+INP at 0.75 V input with the rated load. That reading holds the divider's ratio error at
+mid-scale as well as the amplifier's own offset, and the trim cancels both there. Away
+from 0.75 V the ratio error adds in proportion to the distance, so the intercept of the
+transfer line is not trimmed. The procedure measures the offset, runs a binary search over
+the code, then measures both codes that bracket zero and keeps the smaller. Bit k steers
+2^k units of 51.3 nA into FOLD_A, and one fixed unit flows into FOLD_B, so code 16 is the
+zero and the offset rises with the code.
 
 | Offset, 30 mismatch samples, tt (run A) | Mean | Sigma | Min | Max | Above 0.6 mV |
 |---|---|---|---|---|---|
@@ -219,8 +223,9 @@ the load at full swing, with the rated load (`make datasheet-data`, schematic co
 
 The rated load is 20 pF. A 180 Ohm isolation resistor between the output pair and OUT,
 with the divider's capacitive twin taking the feedback from the pair side, holds the phase
-margin with heavier loads. The smallest margin of 0.5, 1.5 and 2.5 V out, with the rated
-10 kOhm beside the load (run L, `doc/results/load_margin.txt`, extracted core):
+margin with heavier loads, though not the damping of a step (below the table). The
+smallest margin of 0.5, 1.5 and 2.5 V out, with the rated 10 kOhm beside the load (run L,
+`doc/results/load_margin.txt`, extracted core):
 
 | Load | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
@@ -229,6 +234,11 @@ margin with heavier loads. The smallest margin of 0.5, 1.5 and 2.5 V out, with t
 | 520 pF | 65.5 deg | 70.7 deg | 61.0 deg | 59.1 deg |
 | 1 nF | 56.5 deg | 63.0 deg | 51.6 deg | 49.7 deg |
 | Largest load beside the rated 20 pF for 45 deg | 1.83 nF | 2.38 nF | 1.44 nF | 1.30 nF |
+
+The margin does not describe the closed-loop step with these loads. Cf with Rf and the
+isolation resistor with the load put a lightly damped pair in the feedback path, so a step
+into 120 pF to 1 nF overshoots and rings although the margin holds. The settling row holds
+at the rated 20 pF.
 
 ![Phase margin against load capacitance](load_margin.png)
 
